@@ -1,0 +1,74 @@
+* churm_bias
+.subckt churm_bias VDD VSS RANGE RANGEB IBS IBD IBV1 IBV2 IBC
+
+* beta multiplier core
+* NMOS unit 10u/4u, weak inversion at 100 nA, about 1 mV sigma offset against the 59 mV across the resistor
+xmn1 ngate ngate VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+* K = 8 units in fingers, common centroid with xmn1
+xmn2 pgate ngate rtop VSS sg13_hv_nmos w=80u l=4u ng=8 as=24p ad=24p ps=165u pd=165u
+* PMOS unit 1u/10u at 50 nA, moderate inversion for matching, short enough to keep pgate fast
+xmp1 ngate pgate VDD VDD sg13_hv_pmos w=2u l=10u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u
+xmp2 pgate pgate VDD VDD sg13_hv_pmos w=2u l=10u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u
+
+* reference resistor
+* 17 x 136 squares sets 100 nA per branch at tt
+xr1 rtop r1 VSS rppd w=0.5u l=68u b=0
+xr2 r1 r2 VSS rppd w=0.5u l=68u b=0
+xr3 r2 r3 VSS rppd w=0.5u l=68u b=0
+xr4 r3 r4 VSS rppd w=0.5u l=68u b=0
+xr5 r4 r5 VSS rppd w=0.5u l=68u b=0
+xr6 r5 r6 VSS rppd w=0.5u l=68u b=0
+xr7 r6 r7 VSS rppd w=0.5u l=68u b=0
+xr8 r7 r8 VSS rppd w=0.5u l=68u b=0
+xr9 r8 r9 VSS rppd w=0.5u l=68u b=0
+xr10 r9 r10 VSS rppd w=0.5u l=68u b=0
+xr11 r10 r11 VSS rppd w=0.5u l=68u b=0
+xr12 r11 r12 VSS rppd w=0.5u l=68u b=0
+xr13 r12 r13 VSS rppd w=0.5u l=68u b=0
+xr14 r13 r14 VSS rppd w=0.5u l=68u b=0
+xr15 r14 r15 VSS rppd w=0.5u l=68u b=0
+xr16 r15 r16 VSS rppd w=0.5u l=68u b=0
+xr17 r16 VSS VSS rppd w=0.5u l=68u b=0
+
+* start-up
+* The start node has no DC path to VSS. It is held low by xcs during the
+* VDD ramp and pulled to VDD by xms1 once the core runs, so xms2 ends with VSG = 0.
+* sense copy, one mirror unit
+xms1 start pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* injector, long to limit the kick into ngate to a few uA
+xms2 ngate start VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* about 10x the injector gate capacitance against coupling from VDD
+xcs start VSS cap_cmim w=10u l=10u
+
+* low range outputs
+* mirror units as in the core, VSD above 1.3 V leaves wide margin for saturation
+xmo_ibs IBS pgate VDD VDD sg13_hv_pmos w=2u l=10u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u
+xmo_ibd IBD pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmo_ibv1 IBV1 pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmo_ibv2 IBV2 pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmo_ibc IBC pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* high range adders
+* Nine more mirror units per output, switched by a transmission gate in the drain.
+* The gate is placed in the drain because a drop in the source would shift VSG and the range ratio.
+* Switches are 2u/0.6u, a few mV drop at 0.9 uA, not minimum length to keep leakage low when hot.
+xmh_ibs hi_ibs pgate VDD VDD sg13_hv_pmos w=18u l=10u ng=18 as=5.4p ad=5.4p ps=46.8u pd=46.8u
+xsp_ibs IBS RANGEB hi_ibs VDD sg13_hv_pmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_ibs IBS RANGE hi_ibs VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+xmh_ibd hi_ibd pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=23.4u pd=23.4u
+xsp_ibd IBD RANGEB hi_ibd VDD sg13_hv_pmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_ibd IBD RANGE hi_ibd VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+xmh_ibv1 hi_ibv1 pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=23.4u pd=23.4u
+xsp_ibv1 IBV1 RANGEB hi_ibv1 VDD sg13_hv_pmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_ibv1 IBV1 RANGE hi_ibv1 VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+xmh_ibv2 hi_ibv2 pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=23.4u pd=23.4u
+xsp_ibv2 IBV2 RANGEB hi_ibv2 VDD sg13_hv_pmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_ibv2 IBV2 RANGE hi_ibv2 VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+xmh_ibc hi_ibc pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=23.4u pd=23.4u
+xsp_ibc IBC RANGEB hi_ibc VDD sg13_hv_pmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_ibc IBC RANGE hi_ibc VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+.ends churm_bias
