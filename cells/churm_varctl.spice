@@ -20,11 +20,11 @@ xmnb nodeb sink VSS VSS sg13_hv_nmos w=160u l=4u ng=4 as=48p ad=48p ps=320.6u pd
 
 * IB diode and reference
 xmni IB IB VSS VSS sg13_hv_nmos w=160u l=4u ng=4 as=48p ad=48p ps=320.6u pd=320.6u $ weak inversion up to 500 nA, low VGS for the bias output
-xmnp pref IB VSS VSS sg13_hv_nmos w=20u l=4u ng=1 as=6p ad=6p ps=40.6u pd=40.6u $ Ib/8, only sets the replica current
+xmnp pref IB VSS VSS sg13_hv_nmos w=160u l=4u ng=4 as=48p ad=48p ps=320.6u pd=320.6u $ copy of xmni, full Ib so pref charges its gates within a few us
 
 * Twice Ib into the follower source
-xmpb pref pref VDD VDD sg13_hv_pmos w=5u l=20u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ long L, weak inversion at 6 nA
-xmps nodes pref VDD VDD sg13_hv_pmos w=80u l=20u ng=8 as=24p ad=24p ps=160.6u pd=160.6u $ 16x xmpb, 2 Ib
+xmpb pref pref VDD VDD sg13_hv_pmos w=10u l=5u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ short enough to keep the pref node light
+xmps nodes pref VDD VDD sg13_hv_pmos w=20u l=5u ng=2 as=6p ad=6p ps=40.6u pd=40.6u $ 2x xmpb, 2 Ib
 
 * MID replica
 xmpf follow MID nodes nodes sg13_hv_pmos w=20u l=10u ng=1 as=6p ad=6p ps=40.6u pd=40.6u $ follower, gate only on MID, 200 um2 for matching

@@ -1,0 +1,50 @@
+* Churm gain flatness at code 8
+.include cells/churm.spice
+.include benches/env.spice
+.param iin=100n
+iin nin 0 {iin}
+cin nin 0 1p
+rin nin 0 {100/iin}
+xdut vdd vddd 0 pin pout code3 code2 code1 code0 range churm
+
+.control
+set wr_singlescale
+echo "# requested, pin current, gain" > flat_low.dat
+echo "# requested, pin current, gain" > flat_deep.dat
+echo "# requested, pin current, gain" > flat_high.dat
+
+* sweep the low range
+foreach i 1e-9 2e-9 5e-9 1e-8 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6
+  alterparam iin=$i
+  reset
+  op
+  let ip = i(vin)
+  let g = i(vout)/i(vin)
+  echo "$i $&ip $&g" >> flat_deep.dat
+  if $i >= 1e-8
+    echo "$i $&ip $&g" >> flat_low.dat
+  end
+end
+
+* sweep the high range and print the M1 to M3 drain gap
+alterparam rng=1
+foreach i 1e-6 2e-6 5e-6 1e-5 2e-5 3e-5 5e-5
+  alterparam iin=$i
+  reset
+  op
+  let ip = i(vin)
+  let g = i(vout)/i(vin)
+  echo "$i $&ip $&g" >> flat_high.dat
+  let gap = 1000*(v(xdut.xip.odh) - v(xdut.xip.xcore.s1h))
+  if $i = 1e-6
+    echo "gap_1u_mv = $&gap"
+  end
+  if $i = 1e-5
+    echo "gap_10u_mv = $&gap"
+  end
+  if $i = 5e-5
+    echo "gap_50u_mv = $&gap"
+  end
+end
+.endc
+.end

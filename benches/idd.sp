@@ -1,0 +1,29 @@
+* Churm supply current less the input branch
+.include cells/churm.spice
+.include benches/env.spice
+.param iin=10n
+iin nin 0 {iin}
+cin nin 0 1p
+rin nin 0 {100/iin}
+xdut vdd vddd 0 pin pout code3 code2 code1 code0 range churm
+
+.control
+
+* low range at 10 nA, idle current from the end of a transient
+tran 1u 300u
+meas tran supply avg i(vdd) from=280u to=300u
+meas tran input avg i(vin) from=280u to=300u
+let low = 1e6*(-supply - input)
+echo "low_ua = $&low"
+
+* high range at 1 uA
+alterparam rng=1
+alterparam iin=1u
+reset
+tran 1u 300u
+meas tran supply avg i(vdd) from=280u to=300u
+meas tran input avg i(vin) from=280u to=300u
+let high = 1e6*(-supply - input)
+echo "high_ua = $&high"
+.endc
+.end

@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Churm bench measurements."""
+
+import cmath
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0].startswith(("#", "*")):
+                continue
+            if len(words) != columns:
+                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {columns}")
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
+            rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return rows
+
+
+def check_currents(requested, measured, tolerance=0.06):
+    # a stale operating point repeats the previous current
+    for want, got in zip(requested, measured):
+        if abs(got / want - 1) > tolerance:
+            raise MeasureError(f"pin current {got:.4g} A where {want:.4g} A was set")
+
+
+def max_deviation_pct(currents, gains, reference):
+    nearest = min(range(len(currents)), key=lambda k: abs(math.log(currents[k] / reference)))
+    if abs(currents[nearest] / reference - 1) > 0.06:
+        raise MeasureError(f"no point near the reference current {reference:.4g} A")
+    base = gains[nearest]
+    if base <= 0:
+        raise MeasureError(f"reference gain {base:.4g} is not positive")
+    return max(abs(gain / base - 1) for gain in gains) * 100
+
+
+def reversals(gains):
+    return sum(1 for low, high in zip(gains, gains[1:]) if high <= low)
+
+
+def bandwidth_hz(freq, mag):
+    if len(freq) < 2:
+        raise MeasureError("too few frequency points")
+    target = mag[0] / math.sqrt(2)
+    for k in range(1, len(freq)):
+        if mag[k] < target:
+            f0, f1 = math.log10(freq[k - 1]), math.log10(freq[k])
+            m0, m1 = 20 * math.log10(mag[k - 1]), 20 * math.log10(mag[k])
+            t = 20 * math.log10(target)
+            return 10 ** (f0 + (t - m0) * (f1 - f0) / (m1 - m0))
+    raise MeasureError("response never falls 3 dB below its low-frequency value")
+
+
+def phase_margin_deg(freq, real, imag):
+    loop = [complex(a, b) for a, b in zip(real, imag)]
+    if abs(loop[0]) <= 1:
+        raise MeasureError(f"loop gain {abs(loop[0]):.3g} at the lowest frequency is not above 1")
+    phase = [math.degrees(cmath.phase(loop[0]))]
+    for value in loop[1:]:
+        step = math.degrees(cmath.phase(value)) - phase[-1]
+        step -= 360 * round(step / 360)
+        phase.append(phase[-1] + step)
+    for k in range(1, len(loop)):
+        if abs(loop[k]) < 1:
+            a0, a1 = math.log10(abs(loop[k - 1])), math.log10(abs(loop[k]))
+            share = a0 / (a0 - a1)
+            crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
+            return 180 + crossing - 360 * round(phase[0] / 360)
+    raise MeasureError("loop gain never falls below 1")
+
+
+def settle_time(time, value, start, tolerance):
+    final = value[-1]
+    if final == 0:
+        raise MeasureError("final value is zero")
+    last = start
+    for t, v in zip(time, value):
+        if t >= start and abs(v - final) > tolerance * abs(final):
+            last = t
+    return last - start
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def flat(folder):
+    for name, reference in (("low", 100e-9), ("high", 10e-6), ("deep", 100e-9)):
+        rows = read_table(os.path.join(folder, f"flat_{name}.dat"), 3)
+        requested = [row[0] for row in rows]
+        check_currents(requested, [row[1] for row in rows])
+        say(f"{name}_dev_pct", max_deviation_pct(requested, [row[2] for row in rows], reference))
+
+
+def span(folder):
+    for name in ("low", "high"):
+        rows = read_table(os.path.join(folder, f"span_{name}.dat"), 3)
+        codes = [int(row[0]) for row in rows]
+        if codes != list(range(16)):
+            raise MeasureError(f"span_{name}: codes {codes} are not 0 to 15 in order")
+        check_currents([1e-6] * 16, [row[1] for row in rows])
+        gains = [row[2] for row in rows]
+        say(f"{name}_gain_min", min(gains))
+        say(f"{name}_gain_max", max(gains))
+        say(f"{name}_reversals", reversals(gains))
+        say(f"{name}_gain_code8", gains[8])
+
+
+def bw(folder):
+    for name in ("low", "high"):
+        rows = read_table(os.path.join(folder, f"bw_{name}.dat"), 2)
+        say(f"{name}_khz", bandwidth_hz([row[0] for row in rows], [row[1] for row in rows]) / 1e3)
+
+
+LOOP_CASES = [(band, code, loop) for band in ("low", "high") for code in (0, 8, 15) for loop in (1, 2)]
+
+
+def loop(folder):
+    for band, code, number in LOOP_CASES:
+        rows = read_table(os.path.join(folder, f"loop_{band}_{code}_{number}.dat"), 3)
+        margin = phase_margin_deg([row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows])
+        print(f"loop {number}, {band} range, code {code}:", flush=True)
+        say("pm_deg", margin)
+
+
+# start, end (us), low and high bound of the settled gain
+FUNCTION_STEPS = [
+    ("low range, 100 nA, code 8", 250, 300, 1.8, 2.2),
+    ("low range, 1 uA, code 8", 430, 450, 1.8, 2.2),
+    ("high range, 1 uA, code 8", 580, 600, 1.8, 2.2),
+    ("high range, 50 uA, code 8", 680, 700, 1.8, 2.2),
+    ("high range, 50 uA, code 15", 780, 800, 2.6, 4.0),
+    ("high range, 50 uA, code 0", 880, 900, 0.9, 1.1),
+    ("high range, 10 uA, code 8", 980, 1000, 1.8, 2.2),
+    ("low range, 100 nA, code 8", 1350, 1400, 1.8, 2.2),
+]
+
+
+def window_gains(rows, start, end):
+    gains = [row[2] / row[1] for row in rows if start <= row[0] * 1e6 <= end]
+    if len(gains) < 3:
+        raise MeasureError(f"only {len(gains)} samples between {start} and {end} us")
+    return gains
+
+
+def function(folder):
+    rows = read_table(os.path.join(folder, "function.dat"), 3)
+    errors = 0
+    for number, (label, start, end, low, high) in enumerate(FUNCTION_STEPS):
+        gains = window_gains(rows, start, end)
+        gain = gains[-1]
+        spread = (max(gains) - min(gains)) / abs(gain)
+        verdict = "ok"
+        if not low <= gain <= high:
+            errors += 1
+            verdict = f"outside {low} to {high}"
+        if spread > 0.01:
+            errors += 1
+            verdict += f", not settled ({spread:.2%})"
+        print(f"step {number + 1}, {label}: gain {gain:.4f}, {verdict}", flush=True)
+        if number == 0:
+            say("gain_mid", gain)
+    say("errors", errors)
+
+
+# file, time at which the last supply reaches 90 % (us)
+STARTUP_CASES = [("startup_fast.dat", 9), ("startup_slow.dat", 900), ("startup_late.dat", 119)]
+
+
+def startup(folder):
+    for name, ready in STARTUP_CASES:
+        rows = read_table(os.path.join(folder, name), 3)
+        time = [row[0] for row in rows]
+        out = [row[2] for row in rows]
+        print(f"{name}:", flush=True)
+        say("settle_us", settle_time(time, out, ready * 1e-6, 0.02) * 1e6)
+        say("gain_end", rows[-1][2] / rows[-1][1])
+
+
+COMMANDS = {"flat": flat, "span": span, "bw": bw, "loop": loop, "function": function, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        print(f"usage: measure.py {{{','.join(COMMANDS)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        COMMANDS[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

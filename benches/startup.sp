@@ -1,0 +1,50 @@
+* Churm start-up, low range, 100 nA, code 8
+.include cells/churm.spice
+.param ramp=10u delay=0
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vddl vddl 0 {vdd}
+
+* VDDD and the code pins arrive together, code 8 and low range
+vddd vddd 0 pwl(0 0 {delay} 0 {delay+ramp} {vddd})
+vc3 p3 0 pwl(0 0 {delay} 0 {delay+ramp} {vddd})
+r3 p3 code3 1k
+r2 0 code2 1k
+r1 0 code1 1k
+r0 0 code0 1k
+rr 0 range 1k
+iin nin 0 100n
+cin nin 0 1p
+rin nin 0 1g
+vin pin nin 0
+xdut vdd vddd 0 pin pout code3 code2 code1 code0 range churm
+vout ld pout 0
+xload ld ld vddl vddl sg13_hv_pmos w=40u l=1u as=12p ad=12p ps=80.6u pd=80.6u
+cload ld 0 2p
+
+.control
+set wr_singlescale
+
+* 10 us ramp
+tran 0.2u 400u 0 1u uic
+let input = i(vin)
+let output = i(vout)
+wrdata startup_fast.dat input output
+
+* 1 ms ramp
+alterparam ramp=1m
+reset
+tran 1u 1400u 0 2u uic
+let input = i(vin)
+let output = i(vout)
+wrdata startup_slow.dat input output
+
+* VDDD 100 us after VDD
+alterparam ramp=10u
+alterparam delay=110u
+reset
+tran 0.2u 500u 0 1u uic
+let input = i(vin)
+let output = i(vout)
+wrdata startup_late.dat input output
+.endc
+.end
