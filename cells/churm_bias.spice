@@ -31,14 +31,18 @@ xr16 r15 r16 VSS rppd w=0.5u l=68u b=0
 xr17 r16 VSS VSS rppd w=0.5u l=68u b=0
 
 * start-up
-* The start node has no DC path to VSS. It is held low by xcs during the
-* VDD ramp and pulled to VDD by xms1 once the core runs, so xms2 ends with VSG = 0.
+* The start node is held low by xcs during the VDD ramp and pulled to VDD by
+* xms1 once the core runs, so xms2 ends with VSG = 0. Only the leakage of the
+* off device xmsl pulls it down otherwise, which keeps the zero-current state
+* out of the DC solutions (an operating point with no start path can land there).
 * sense copy, one mirror unit
 xms1 start pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * injector, long to limit the kick into ngate to a few uA
 xms2 ngate start VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * about 10x the injector gate capacitance against coupling from VDD
 xcs start VSS cap_cmim w=10u l=10u
+* off device, 0.3 nA at ff 125 C against the 50 nA of xms1
+xmsl start VSS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 
 * low range outputs
 * mirror units as in the core, VSD above 1.3 V leaves wide margin for saturation
