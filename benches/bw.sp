@@ -1,6 +1,11 @@
 * Churm small-signal bandwidth, code 8
 .include cells/churm.spice
 .include benches/env.spice
+
+* With ICTRL2 at zero (code 0) the slow corner leaves nodes that only leakage
+* defines, and the operating point fails without a 1 TOhm shunt (1 pA at 1 V).
+* The shunt stays out of the transient benches, where it stalls the supply ramp.
+.option rshunt=1e12
 .param iin=10n
 iin nin 0 dc {iin} ac 1
 cin nin 0 1p

@@ -34,6 +34,18 @@ def read_table(path, columns):
     return rows
 
 
+def check_operating_points(folder):
+    # ngspice falls back to a transient operating point when the DC solution
+    # fails, and that state need not be an equilibrium
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            if "Transient op started" in line:
+                raise MeasureError("an operating point failed and fell back to a transient one")
+
+
 def check_currents(requested, measured, tolerance=0.06):
     # a stale operating point repeats the previous current
     for want, got in zip(requested, measured):
@@ -102,6 +114,7 @@ def say(name, value):
 
 
 def flat(folder):
+    check_operating_points(folder)
     for name, reference in (("low", 100e-9), ("high", 10e-6), ("deep", 100e-9)):
         rows = read_table(os.path.join(folder, f"flat_{name}.dat"), 3)
         requested = [row[0] for row in rows]
@@ -110,6 +123,7 @@ def flat(folder):
 
 
 def span(folder):
+    check_operating_points(folder)
     for name in ("low", "high"):
         rows = read_table(os.path.join(folder, f"span_{name}.dat"), 3)
         codes = [int(row[0]) for row in rows]
@@ -124,15 +138,26 @@ def span(folder):
 
 
 def bw(folder):
+    check_operating_points(folder)
     for name in ("low", "high"):
         rows = read_table(os.path.join(folder, f"bw_{name}.dat"), 2)
         say(f"{name}_khz", bandwidth_hz([row[0] for row in rows], [row[1] for row in rows]) / 1e3)
+
+
+def mismatch(folder):
+    check_operating_points(folder)
+    rows = read_table(os.path.join(folder, "mismatch.dat"), 3)
+    if len(rows) != 1:
+        raise MeasureError(f"mismatch.dat: {len(rows)} rows, expected 1")
+    check_currents([rows[0][0]], [rows[0][1]])
+    say("gain", rows[0][2])
 
 
 LOOP_CASES = [(band, code, loop) for band in ("low", "high") for code in (0, 8, 15) for loop in (1, 2)]
 
 
 def loop(folder):
+    check_operating_points(folder)
     for band, code, number in LOOP_CASES:
         rows = read_table(os.path.join(folder, f"loop_{band}_{code}_{number}.dat"), 3)
         margin = phase_margin_deg([row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows])
@@ -194,7 +219,7 @@ def startup(folder):
         say("gain_end", rows[-1][2] / rows[-1][1])
 
 
-COMMANDS = {"flat": flat, "span": span, "bw": bw, "loop": loop, "function": function, "startup": startup}
+COMMANDS = {"flat": flat, "span": span, "mismatch": mismatch, "bw": bw, "loop": loop, "function": function, "startup": startup}
 
 
 def main(argv):

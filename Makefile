@@ -1,0 +1,18 @@
+# Churm
+
+BENCHES := flat span mismatch bw idd function loop startup
+CONFIG := signoff/churm.toml
+
+.PHONY: all sim test check
+
+all:
+	@echo "Churm is hand-written SPICE and needs no build; run make sim or make check."
+
+sim:
+	python3 scripts/sim_table.py $(CONFIG) tt $(BENCHES)
+
+test:
+	python3 -m pytest -q tests
+
+check: test
+	signoff run $(CONFIG)

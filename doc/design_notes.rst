@@ -1,0 +1,78 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and
+the fix that the cells or benches now carry. Figures come from the schematic
+with estimated wire loads, simulated by the bench named in the entry.
+
+Level shifter keepers drew static current
+-----------------------------------------
+
+The first ``churm_ls`` held its idle state with an always-on long NMOS keeper
+on one latch node. Two shifters drew 5.6 uA at slow_cold, more than the whole
+low-range supply budget, because the keeper fights the latch PMOS in one of
+the two states. The keeper is now a half latch (its gate on the opposite latch
+node), enabled by the HOLD0 or HOLD1 strap, so it conducts only in the state
+that it holds. Two shifters now draw 3.4 nA at fast_hot.
+
+Level shifter woke in the wrong state at slow_cold
+--------------------------------------------------
+
+With VDDD absent the shifter strapped for 0 came up as 1 at slow_cold on a
+10 us VDD ramp. The output inverter hung on one latch node only, and its PMOS
+gate capacitance pulled that node up with VDD. The outputs now take one
+inverter from each latch node, and a 16 um^2 gate capacitor on each node,
+tied to the strap, pulls the chosen side along with the ramp. Both straps
+settle correctly on 10 us and 1 ms ramps at all three corners.
+
+Trapezoidal ringing on the pin currents
+---------------------------------------
+
+The first whole-circuit transient (bench ``function``) counted three unsettled
+steps at tt. The pin currents alternated between 0.48 uA and 1.52 uA on every
+time step while the node voltages moved by 3 uV, which is trapezoidal
+integration ringing on the capacitor currents. The configuration sets
+``method=gear`` for every bench, and all eight steps settle.
+
+VAR gate drive started in 290 us
+--------------------------------
+
+The start-up bench settled 290 us after a 10 us VDD ramp at tt (limit 200 us).
+In ``churm_varctl`` the twice-Ib source was mirrored from an Ib/8 branch whose
+6 nA charged about 5 pF of PMOS gate, so the VAR gates crept up for 250 us.
+The reference branch now carries the full Ib through shorter PMOS devices
+(10/5 and 20/5), and the start-up settles in 77 us at tt and 140 us at
+slow_cold, for 88 nA more supply in the low range.
+
+Operating point failed at code 0 on the slow corner
+---------------------------------------------------
+
+At slow_cold and code 0 the span and loop benches returned a gain of 0.001.
+ngspice failed gmin and source stepping, fell back to a transient operating
+point, and returned a state that was no equilibrium. With ICTRL2 at zero the
+second VAR gate drive has nodes that only femtoampere leakage defines. The DC
+benches now set ``rshunt=1e12`` (1 pA at 1 V against the 10 nA floor of the
+input), and ``benches/measure.py`` fails a DC bench whose log shows a
+transient fallback. The shunt stays out of the transient benches, where it
+stalled the 1 ms VDD ramp at slow_cold. The reference also got an off NMOS on
+its start node, so that its zero-current state is no DC solution, although
+that alone did not cure the failure.
+
+Range compensation leaked into the low range
+--------------------------------------------
+
+The low-range bandwidth at 10 nA was 1.04 kHz at fast_hot (limit 5 kHz). The
+16 pF range capacitors sat above an off NMOS switch to VSS, and the switch's
+leakage conductance at 125 C (about 80 nS) put the capacitor on D1 above
+roughly 800 Hz, so the loop ran five times slower. The switch now sits on the
+top plate, where it is reverse biased in the low range and its conductance is
+in the picosiemens. The bandwidth is now 5.4 kHz at fast_hot.
+
+Cascode bias stacked with body effect
+-------------------------------------
+
+A two-diode stack for the high cascode bias gave 1.77 V at tt in the high
+range, because the upper diode sits 0.8 V above the substrate. The drain of
+M1H then needed more than the follower could give at 1 uA. The low and high
+cascode biases are now separate diodes on their own copies of the bias
+current, 0.8 V and 1.2 V at tt.

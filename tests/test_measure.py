@@ -1,0 +1,269 @@
+"""Tests of the bench measurements."""
+
+import cmath
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def write(path, lines):
+    path.write_text("".join(line + "\n" for line in lines))
+    return str(path)
+
+
+def log_grid(start, stop, per_decade=50):
+    count = int(round(math.log10(stop / start) * per_decade))
+    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+# reading tables
+
+def test_table_reads_numbers_and_skips_comments(tmp_path):
+    path = write(tmp_path / "a.dat", ["# header", "1 2.5", "", "3 4e-9"])
+    assert measure.read_table(path, 2) == [[1.0, 2.5], [3.0, 4e-9]]
+
+
+def test_table_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_table(str(tmp_path / "none.dat"), 2)
+
+
+def test_table_garbled_line_fails(tmp_path):
+    path = write(tmp_path / "a.dat", ["1 2", "1 two"])
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.read_table(path, 2)
+
+
+def test_table_wrong_width_fails(tmp_path):
+    path = write(tmp_path / "a.dat", ["1 2 3"])
+    with pytest.raises(MeasureError, match="columns"):
+        measure.read_table(path, 2)
+
+
+def test_table_empty_fails(tmp_path):
+    path = write(tmp_path / "a.dat", ["# only a header"])
+    with pytest.raises(MeasureError, match="no data"):
+        measure.read_table(path, 2)
+
+
+def test_table_nan_fails(tmp_path):
+    path = write(tmp_path / "a.dat", ["1 nan"])
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.read_table(path, 2)
+
+
+# flatness
+
+def test_deviation_known_answer():
+    currents = [1e-8, 1e-7, 1e-6]
+    assert measure.max_deviation_pct(currents, [1.0, 2.0, 2.2], 1e-7) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("gains", [[1.9, 2.0, 2.3], [2.3, 2.0, 1.9]])
+def test_deviation_picks_worst_in_either_order(gains):
+    assert measure.max_deviation_pct([1e-8, 1e-7, 1e-6], gains, 1e-7) == pytest.approx(15.0)
+
+
+def test_deviation_without_reference_point_fails():
+    with pytest.raises(MeasureError, match="reference"):
+        measure.max_deviation_pct([1e-8, 1e-6], [2.0, 2.0], 1e-7)
+
+
+def test_stale_operating_point_is_caught():
+    with pytest.raises(MeasureError, match="pin current"):
+        measure.check_currents([1e-8, 2e-8], [1.02e-8, 1.02e-8])
+
+
+def test_transient_fallback_is_caught(tmp_path):
+    write(tmp_path / "run.log", ["Note: Starting source stepping", "Note: Transient op started"])
+    with pytest.raises(MeasureError, match="transient"):
+        measure.check_operating_points(str(tmp_path))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.check_operating_points(str(tmp_path))
+
+
+# span
+
+@pytest.mark.parametrize("gains, count", [
+    ([1.0, 1.5, 2.0], 0),
+    ([1.0, 2.0, 1.5], 1),
+    ([2.0, 1.5, 1.0], 2),
+    ([1.0, 1.0, 2.0], 1),
+])
+def test_reversals(gains, count):
+    assert measure.reversals(gains) == count
+
+
+def test_span_prints_extremes(tmp_path, capsys):
+    write(tmp_path / "run.log", ["ok"])
+    for band, scale in (("low", 1.0), ("high", 1.1)):
+        lines = [f"{code} 1.02e-6 {scale * 4 ** (code / 16):.6f}" for code in range(16)]
+        write(tmp_path / f"span_{band}.dat", lines)
+    measure.span(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "low_gain_min = 1\n" in out
+    assert f"high_gain_max = {1.1 * 4 ** (15 / 16):.6g}\n" in out
+    assert "low_reversals = 0\n" in out
+    assert "high_gain_code8 = 2.2\n" in out
+
+
+def test_span_needs_every_code(tmp_path):
+    write(tmp_path / "run.log", ["ok"])
+    write(tmp_path / "span_low.dat", [f"{code} 1e-6 1.0" for code in range(15)])
+    with pytest.raises(MeasureError, match="codes"):
+        measure.span(str(tmp_path))
+
+
+# bandwidth
+
+def one_pole(freq, pole, gain=2.0):
+    return [abs(gain / complex(1, f / pole)) for f in freq]
+
+
+@pytest.mark.parametrize("pole", [1e3, 2e3])
+def test_bandwidth_of_one_pole(pole):
+    freq = log_grid(10, 1e7)
+    assert measure.bandwidth_hz(freq, one_pole(freq, pole)) == pytest.approx(pole, rel=0.01)
+
+
+def test_bandwidth_of_rising_response_fails():
+    freq = log_grid(10, 1e6)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.bandwidth_hz(freq, [1 + f / 1e3 for f in freq])
+
+
+# phase margin
+
+def loop_response(freq, unity, pole):
+    return [unity / complex(0, f) / complex(1, f / pole) for f in freq]
+
+
+def test_phase_margin_of_integrator_is_90():
+    freq = log_grid(1, 1e9)
+    loop = [1e4 / complex(0, f) for f in freq]
+    margin = measure.phase_margin_deg(freq, [v.real for v in loop], [v.imag for v in loop])
+    assert margin == pytest.approx(90.0, abs=0.1)
+
+
+@pytest.mark.parametrize("pole", [1e4, 3e4])
+def test_phase_margin_of_two_poles(pole):
+    unity = 1e4
+    crossing = pole * math.sqrt((math.sqrt(1 + 4 * (unity / pole) ** 2) - 1) / 2)
+    expected = 90 - math.degrees(math.atan(crossing / pole))
+    freq = log_grid(1, 1e9)
+    loop = loop_response(freq, unity, pole)
+    margin = measure.phase_margin_deg(freq, [v.real for v in loop], [v.imag for v in loop])
+    assert margin == pytest.approx(expected, abs=0.3)
+
+
+def test_phase_margin_of_positive_feedback_fails():
+    freq = log_grid(1, 1e9)
+    loop = [-1e4 / complex(0.1, f) for f in freq]
+    margin = measure.phase_margin_deg(freq, [v.real for v in loop], [v.imag for v in loop])
+    assert margin < 0 or margin > 180
+
+
+def test_phase_margin_without_gain_fails():
+    freq = log_grid(1, 1e6)
+    loop = [cmath.rect(0.5, 0) for _ in freq]
+    with pytest.raises(MeasureError, match="lowest frequency"):
+        measure.phase_margin_deg(freq, [v.real for v in loop], [v.imag for v in loop])
+
+
+# settling
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_exponential(sign):
+    tau = 10e-6
+    time = [k * 0.01e-6 for k in range(40001)]
+    value = [1 + sign * math.exp(-t / tau) for t in time]
+    assert measure.settle_time(time, value, 0, 0.02) == pytest.approx(tau * math.log(50), rel=0.01)
+
+
+def test_settle_time_counts_from_start():
+    time = [k * 1e-6 for k in range(1001)]
+    value = [0.0 if t < 99.5e-6 else 1.0 for t in time]
+    assert measure.settle_time(time, value, 50e-6, 0.02) == pytest.approx(49e-6)
+
+
+# function sequence
+
+def function_rows(gains):
+    rows = []
+    for step, gain in zip(measure.FUNCTION_STEPS, gains):
+        start, end = step[1], step[2]
+        for k in range(5):
+            t = (start + (end - start) * k / 4) * 1e-6
+            rows.append(f"{t:.9g} 1e-7 {gain * 1e-7:.9g}")
+    return rows
+
+
+IN_WINDOW = [2.0, 2.0, 2.0, 2.0, 3.0, 1.0, 2.0, 2.0]
+
+
+def test_function_in_windows_has_no_error(tmp_path, capsys):
+    write(tmp_path / "function.dat", function_rows(IN_WINDOW))
+    measure.function(str(tmp_path))
+    assert "errors = 0\n" in capsys.readouterr().out
+
+
+def test_function_counts_gains_outside_windows(tmp_path, capsys):
+    gains = [2.0, 2.0, 2.0, 2.0, 3.0, 1.3, 2.0, 2.5]
+    write(tmp_path / "function.dat", function_rows(gains))
+    measure.function(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "gain_mid = 2\n" in out
+    assert "errors = 2\n" in out
+
+
+def test_function_counts_unsettled_step(tmp_path, capsys):
+    rows = function_rows(IN_WINDOW)
+    start, end = measure.FUNCTION_STEPS[3][1:3]
+    rows.append(f"{(start + end) / 2 * 1e-6:.9g} 1e-7 2.1e-7")
+    rows.sort(key=lambda line: float(line.split()[0]))
+    write(tmp_path / "function.dat", rows)
+    measure.function(str(tmp_path))
+    assert "errors = 1\n" in capsys.readouterr().out
+
+
+def test_function_without_samples_fails(tmp_path):
+    write(tmp_path / "function.dat", function_rows(IN_WINDOW)[:-5])
+    with pytest.raises(MeasureError, match="samples"):
+        measure.function(str(tmp_path))
+
+
+# start-up
+
+def test_startup_settle_and_gain(tmp_path, capsys):
+    for name, ready in measure.STARTUP_CASES:
+        rows = []
+        for k in range(2001):
+            t = k * 1e-6
+            out = 2e-7 if t > (ready + 40) * 1e-6 else 0.0
+            rows.append(f"{t:.9g} 1e-7 {out:.9g}")
+        write(tmp_path / name, rows)
+    measure.startup(str(tmp_path))
+    out = capsys.readouterr().out
+    assert out.count("settle_us = 40\n") == 3
+    assert out.count("gain_end = 2\n") == 3
+
+
+# command line
+
+def test_unknown_command_is_refused():
+    assert measure.main(["measure.py", "nothing"]) == 2
+
+
+def test_missing_data_exits_nonzero(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "bw"]) == 1
