@@ -1,0 +1,98 @@
+# Churm
+
+Churm is a programmable-gain bias current distributor for a low-power
+microcontroller on IHP SG13G2. It mirrors one input current into one output
+current with a gain of about 1 to 3.7 set by a 4-bit code, and holds that gain
+flat from 10 nA to 50 uA in two ranges chosen by the RANGE pin. The gain comes
+from gate-voltage interpolation, as described in "A Wide Dynamic Range
+Continuously Adjustable CMOS Current Mirror" (Gupta, Haslett and Trofimenkoff,
+Sections II to IV). Every device is sg13_hv, the supply is 2.7 to 3.6 V and the
+junction temperature -40 to 125 C.
+
+Two diode-connected NMOS transistors M1 and M2, sized 4:1, carry copies of the
+input current. Each closes its drain-to-gate loop through a source follower,
+so the follower output is the gate voltage itself. A potentiometer of two
+variable active resistors (VAR1, VAR2) drives the output transistor M3, sized
+as M1, with VG3 = (1 - a) VG1 + a VG2. In weak inversion the gain is 4^a at
+any current. The code splits a control current between the two VARs, so code 8
+sets a = 0.5 (gain 2) by symmetry.
+
+## Block diagram
+
+```
+            +-----------+  I1   +------------------------------------+
+ IIN ------>| churm_dup |------>| D1 -> M4 -> G1, gate of M1 (4S)    |
+            |           |  I2   | D2 -> M5 -> G2, gate of M2 (S)     |  OD   +-----------+
+            +-----------+------>| G1 -- VAR1 -- GX -- VAR2 -- G2     |------>| churm_out |--> IOUT
+                                | GX, gate of M3 (4S), drain OD      |       +-----------+
+                                |             churm_core             |
+                                +------------------------------------+
+                                  ^ VR1, VR2              ^ sinks and Cd at D1, D2
+ CODE[3:0], RANGE -> churm_ls -> churm_dac -> churm_varctl     churm_sink
+                                  ^ IBD, IBV1, IBV2             ^ IBS, VCASL
+                                  +------- churm_bias ----------+  (reference, start-up, RANGE scaling)
+```
+
+| cell | contents |
+|---|---|
+| churm_bias | weak-inversion beta multiplier with an rppd resistor, its start-up, and PMOS current outputs scaled by 10 in the high range |
+| churm_dup | PMOS input diode and two copies with self-biased cascodes |
+| churm_core | M1, M2 and M3 in a low-range and a high-range segment, their loop cascodes (the high ones are the range switches), followers M4 and M5, and the VAR halves |
+| churm_sink | follower sinks and the compensation at D1 and D2, 16 pF more each in the high range |
+| churm_varctl | gate drive of one VAR from its own middle node |
+| churm_dac | 4-bit binary split of 16 unit currents, ICTRL2 = code x Iu |
+| churm_ls | VDDD-to-VDD level shifter, idle state set by a strap while VDDD is absent |
+| churm_out | output cascodes and the low and high cascode biases |
+
+The top cell `churm` in `cells/churm.spice` only wires the leaves. Its ports,
+in order, are VDD VDDD VSS IIN IOUT CODE3 CODE2 CODE1 CODE0 RANGE.
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 2.7 to 3.6 V |
+| VDDD | supply | 1.08 to 1.32 V, level of the code and range pins |
+| VSS | ground | substrate and sources |
+| IIN | input | 10 nA to 50 uA, drawn out of the pin by the source |
+| IOUT | output | gain x IIN, sunk from the next stage's PMOS diode |
+| CODE[3:0] | input | gain rises with code, code 8 gives 2 |
+| RANGE | input | 0 is the low range (10 nA to 1 uA), 1 the high range (1 uA to 50 uA) |
+
+While VDDD is absent the level shifters hold code 8 and the low range.
+
+## Results
+
+Every figure below comes from `signoff run signoff/churm.toml` (the run that
+`make check` starts) on the schematic with junction areas and estimated wire
+loads. No layout is drawn yet, so none comes from an extracted netlist. The
+worst value over the three corners is given (tt 3.3 V 27 C, slow_cold ss
+2.7 V -40 C, fast_hot ff 3.6 V 125 C). The bench decks are in `benches/`.
+
+RESULTS_TABLE
+
+Open items are listed in `signoff/pending`, which CI prints. The real-number
+model, the control register and its flow, and the drawn core are not built
+yet.
+
+## Sign-off
+
+The project needs the `signoff` tool, with ngspice 45 and the IHP SG13G2 PDK
+in `$PDK_ROOT`. `signoff run signoff/churm.toml` judges every row of the
+specification at every corner and prints a verdict as its last line. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+pending list.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make sim` | runs every bench on the whole circuit at the typical corner and prints the rows |
+| `make check` | the test command: the project's own tests, then `signoff run signoff/churm.toml` whole |
+
+`.ci/run` installs what the checks use (make from Debian, pytest from PyPI),
+checks for ngspice, signoff and the PDK, prints the pending list and calls
+`make check`. CI_TIME
+
+## Documents
+
+- `doc/design_review.rst` holds the review of the plan and the run that covers each finding.
+- `doc/design_notes.rst` keeps each design failure met on the way, with its cause and fix.
