@@ -3,7 +3,7 @@
 BENCHES := flat span mismatch bw idd function loop startup
 CONFIG := signoff/churm.toml
 
-.PHONY: all sim test check
+.PHONY: all sim test check plots mismatch-cold
 
 all:
 	@echo "Churm is hand-written SPICE and needs no build; run make sim or make check."
@@ -16,3 +16,11 @@ test:
 
 check: test
 	signoff run $(CONFIG)
+
+# curves for the documents, from the last signoff run
+plots:
+	python3 scripts/plot_curves.py
+
+# the mismatch row at -40 C, outside CI
+mismatch-cold:
+	signoff sim $(CONFIG) mismatch --corner slow_cold

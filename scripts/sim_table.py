@@ -14,7 +14,7 @@ def main(argv):
     rows = []
     for bench in benches:
         print(f"running {bench} at {corner}", flush=True)
-        result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"],
+        result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner],
                                 capture_output=True, text=True)
         lines = [line for line in result.stdout.splitlines() if line.startswith("row ")]
         if result.returncode != 0 or not lines:
