@@ -40,9 +40,9 @@ VAR gate drive started in 290 us
 The start-up bench settled 290 us after a 10 us VDD ramp at tt (limit 200 us).
 In ``churm_varctl`` the twice-Ib source was mirrored from an Ib/8 branch whose
 6 nA charged about 5 pF of PMOS gate, so the VAR gates crept up for 250 us.
-The reference branch now carries the full Ib through shorter PMOS devices
-(10/5 and 20/5), and the start-up settles in 77 us at tt and 140 us at
-slow_cold, for 88 nA more supply in the low range.
+The reference branch now carries the full Ib through shorter PMOS devices,
+and the start-up settled in 77 us at tt and 140 us at slow_cold, for 88 nA
+more supply in the low range.
 
 Operating point failed at code 0 on the slow corner
 ---------------------------------------------------
@@ -76,3 +76,29 @@ range, because the upper diode sits 0.8 V above the substrate. The drain of
 M1H then needed more than the follower could give at 1 uA. The low and high
 cascode biases are now separate diodes on their own copies of the bias
 current, 0.8 V and 1.2 V at tt.
+
+Gain mismatch twice its budget
+------------------------------
+
+The first mismatch run gave a gain sigma of 3.2 to 4.4% at tt and 4.1% at
+slow_cold (limit 3%, 30 samples). Runs with the mismatch of all but one block
+turned off (``mm_ok=0``) put 2.7% in ``churm_varctl`` and 0.8% in the VAR
+halves, against about 1% each for the duplicator and the core. The largest
+term was the mismatch between the ICTRL copy into the gate diode and the ICTRL
+sink at node B, which lands on B through the replica (about 1.7 mV). The copies
+are now 1:1 and larger, the replica runs at twice the current with 800 um^2
+devices, and the VAR halves and gate diode are 48/8 (384 um^2, W/L 6 so that
+R1 parallel R2 stays at 42 kOhm). The sigma is now 1.9% at tt and 2.4% at
+slow_cold. The supply at 10 nA rose from 3.26 to 3.63 uA.
+
+Start-up slowed to 196 us by the larger VAR gates
+-------------------------------------------------
+
+After the mismatch resize the start-up took 196 us at slow_cold (limit
+200 us). The VAR gate node carried about 8 pF (four 384 um^2 halves, the gate
+diode and a 3 pF capacitor), charged by ICTRL alone, about 70 nA at
+slow_cold, and the ICTRL mirror gates (3 x 1600 um^2) charged from the same
+current. The 3 pF capacitor was dropped, because the larger halves now slow
+the gate against the node B sink on their own, and the ICTRL mirror went to
+400 um^2 per device. The start-up now settles in 109 us at slow_cold, with the
+gain sigma at 1.9% (tt) and 2.4% (slow_cold).

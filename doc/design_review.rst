@@ -27,8 +27,8 @@ loads, by ``signoff run signoff/churm.toml`` unless the entry names a
        node through a PMOS follower and matched PMOS diode replica
        (``churm_varctl``). The DAC splits 16 units, so code 8 gives a = 0.5 in
        both ranges.
-     - ``function_tt``: 2.010 at tt. The span bench prints the code-8 gain at
-       1 uA as 2.067 (low range) and 1.994 (high range) at tt.
+     - ``function_tt``: 2.012 at tt. The span bench prints the code-8 gain at
+       1 uA as 2.068 (low range) and 1.995 (high range) at tt.
    * - R2
      - M1 and M3 drain voltages drift apart with current. A fixed-bias output
        cascode lets the gap move 160 mV per decade, 2.3 to 3.4% of gain in the
@@ -36,7 +36,7 @@ loads, by ``signoff run signoff/churm.toml`` unless the entry names a
      - serious
      - M1 and M2 are cascoded inside their loops by devices matched to M3's
        output cascodes, on the same biases.
-     - ``flat_high``: 2.68% worst (fast_hot). The flat bench prints the drain
+     - ``flat_high``: 2.70% worst (fast_hot). The flat bench prints the drain
        gap at 1, 10 and 50 uA as -12, -29 and -65 mV at tt. At fast_hot and
        1 uA the gap is +205 mV, because the follower leaves the M1H cascode
        near triode there.
@@ -46,16 +46,17 @@ loads, by ``signoff run signoff/churm.toml`` unless the entry names a
      - serious
      - The high segment uses its own 0.7 um unit and each segment is its own
        array. Gate capacitances come from the device areas in the schematic.
-     - ``loop_stability``: 52.2 deg worst (slow_cold, high range), over codes
+     - ``loop_stability``: 51.9 deg worst (slow_cold, high range), over codes
        0, 8 and 15.
    * - R4
      - The mismatch budget was closed at 27 C only. At -40 C the weak-inversion
        terms grow by 1.29.
      - serious
      - Budget closed at -40 C with M2L at 280 um^2 and 160 um^2 PMOS copies.
-     - ``mismatch_sigma``: 4.4% at tt (30 samples), and 4.1% at slow_cold in
-       ``signoff sim signoff/churm.toml mismatch --corner slow_cold``. The row
-       is missed and stays on the pending list.
+       The VAR halves and their gate drive were enlarged after the first
+       run (see the design notes).
+     - ``mismatch_sigma``: 1.90% at tt (30 samples). At slow_cold 2.42% in
+       ``make mismatch-cold`` (30 samples), outside CI.
    * - R5
      - Follower sinks starve at slow_cold and at the end codes, down to 35 to
        48 deg.
@@ -63,13 +64,13 @@ loads, by ``signoff run signoff/churm.toml`` unless the entry names a
      - Sinks sized from a PTAT bias with margin (1.4 and 0.4 uA at tt in the
        low range, ten times that in the high range). The loop bench runs codes
        0, 8 and 15.
-     - ``loop_stability``: 52.2 deg worst over all twelve cases and corners.
+     - ``loop_stability``: 51.9 deg worst over all twelve cases and corners.
    * - R6
      - Output compliance planned for 140 uA at code 15 where 200 uA flows.
      - moderate
      - The high cascode bias sits 0.15 V above the VGS of M3H's cascode at
        200 uA at tt.
-     - ``span_high_max``: 3.46 at slow_cold. ``function_corners``: code 15 at
+     - ``span_high_max``: 3.49 at slow_cold. ``function_corners``: code 15 at
        50 uA in the window at every corner.
    * - R7
      - The start-up bench could pass a wrong final state, and VDDD may arrive
@@ -77,7 +78,7 @@ loads, by ``signoff run signoff/churm.toml`` unless the entry names a
      - moderate
      - ``startup_state`` tightened to 1.9 to 2.1. The level shifters hold code
        8 and the low range while VDDD is absent.
-     - ``startup_settle``: 140 us worst (slow_cold). ``startup_state``: 1.99 to
+     - ``startup_settle``: 109 us worst (slow_cold). ``startup_state``: 1.99 to
        2.01 over the three cases.
 
 Changes from the plan

@@ -67,7 +67,33 @@ loads. No layout is drawn yet, so none comes from an extracted netlist. The
 worst value over the three corners is given (tt 3.3 V 27 C, slow_cold ss
 2.7 V -40 C, fast_hot ff 3.6 V 125 C). The bench decks are in `benches/`.
 
-RESULTS_TABLE
+| row | limit | worst | corner |
+|---|---|---|---|
+| flat_low: gain deviation from its 100 nA value, 10 nA to 1 uA, code 8 | at most 6% | 3.51% | slow_cold |
+| flat_high: gain deviation from its 10 uA value, 1 uA to 50 uA, code 8 | at most 6% | 2.70% | fast_hot |
+| span_low_min / span_high_min: lowest gain over the codes at 1 uA | at most 1.7 | 1.009 / 1.043 | fast_hot |
+| span_low_max / span_high_max: highest gain over the codes at 1 uA | at least 2.6 | 3.732 / 3.493 | slow_cold |
+| span_low_monotonic / span_high_monotonic: reversals in code | 0 | 0 / 0 | all |
+| mismatch_sigma: gain sigma/mean, 100 nA, code 8, 30 samples | at most 3% | 1.90% | tt |
+| bw_low: -3 dB bandwidth at 10 nA | at least 5 kHz | 5.47 kHz | fast_hot |
+| bw_high: -3 dB bandwidth at 10 uA | at least 500 kHz | 630 kHz | slow_cold |
+| idd_low: supply less input at 10 nA, low range | at most 4 uA | 3.63 uA | tt |
+| idd_high: supply less input at 1 uA, high range | at most 80 uA | 36.2 uA | tt |
+| function_tt: settled gain, 100 nA, code 8, whole-circuit transient | 1.9 to 2.1 | 2.012 | tt |
+| function_corners: steps outside their windows or not settled | 0 | 0 | all |
+| loop_stability: phase margin of both diode loops, codes 0, 8 and 15 | at least 45 deg | 51.9 deg | slow_cold |
+| startup_settle: settling after the last supply at 90%, three cases | at most 200 us | 109 us | slow_cold |
+| startup_state: gain at the end of each start-up case | 1.9 to 2.1 | 1.994 to 2.015 | all |
+| flat_deep (stretch): gain deviation, 1 nA to 1 uA, up to 85 C | at most 8% | 3.51% | slow_cold, -40 C |
+
+The mismatch row is run at tt in CI. `make mismatch-cold` runs it at
+slow_cold, where it gave 2.42% over 30 samples. The main curves are in
+`doc/gain_vs_current.png` and `doc/gain_vs_code.png`, drawn by
+`make plots` (`scripts/plot_curves.py`) from the data of the last run.
+
+![gain against input current](doc/gain_vs_current.png)
+
+![gain against code](doc/gain_vs_code.png)
 
 Open items are listed in `signoff/pending`, which CI prints. The real-number
 model, the control register and its flow, and the drawn core are not built
@@ -90,7 +116,7 @@ pending list.
 
 `.ci/run` installs what the checks use (make from Debian, pytest from PyPI),
 checks for ngspice, signoff and the PDK, prints the pending list and calls
-`make check`. CI_TIME
+`make check`. A whole CI run took about 2.5 minutes on 8 cores (measured on a clean clone with `bash .ci/run`).
 
 ## Documents
 
