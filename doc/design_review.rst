@@ -36,7 +36,7 @@ loads, by ``signoff run signoff/churm.toml`` unless the entry names a
      - serious
      - M1 and M2 are cascoded inside their loops by devices matched to M3's
        output cascodes, on the same biases.
-     - ``flat_high``: 2.70% worst (fast_hot). The flat bench prints the drain
+     - ``flat_high``: 2.69% worst (fast_hot). The flat bench prints the drain
        gap at 1, 10 and 50 uA as -12, -29 and -65 mV at tt. At fast_hot and
        1 uA the gap is +205 mV, because the follower leaves the M1H cascode
        near triode there.
@@ -52,10 +52,10 @@ loads, by ``signoff run signoff/churm.toml`` unless the entry names a
      - The mismatch budget was closed at 27 C only. At -40 C the weak-inversion
        terms grow by 1.29.
      - serious
-     - Budget closed at -40 C with M2L at 280 um^2 and 160 um^2 PMOS copies.
+     - Budget closed at -40 C with M2L at 280 um^2 and 152 um^2 PMOS copies.
        The VAR halves and their gate drive were enlarged after the first
        run (see the design notes).
-     - ``mismatch_sigma``: 1.90% at tt (30 samples). At slow_cold 2.42% in
+     - ``mismatch_sigma``: 1.92% at tt (30 samples). At slow_cold 2.44% in
        ``make mismatch-cold`` (30 samples), outside CI.
    * - R5
      - Follower sinks starve at slow_cold and at the end codes, down to 35 to
@@ -90,7 +90,7 @@ through an independent review.
 - ``churm_dup`` has one segment. Its cascodes take their gate from the input
   pin (a self-biased cascode, 16 times the squares of the mirror device), so
   the copies stay saturated over the whole 10 nA to 50 uA span without a bias,
-  and a single 44-square, 160 um^2 device meets both the leakage rule and the
+  and a single 42-square, 152 um^2 device meets both the leakage rule and the
   mismatch budget. A switched high segment would add its switch leakage at
   10 nA and gain nothing at 50 uA.
 - The common cascode bias is split into VCASL for the low segments and VCASH

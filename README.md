@@ -70,12 +70,12 @@ worst value over the three corners is given (tt 3.3 V 27 C, slow_cold ss
 | row | limit | worst | corner |
 |---|---|---|---|
 | flat_low: gain deviation from its 100 nA value, 10 nA to 1 uA, code 8 | at most 6% | 3.51% | slow_cold |
-| flat_high: gain deviation from its 10 uA value, 1 uA to 50 uA, code 8 | at most 6% | 2.70% | fast_hot |
+| flat_high: gain deviation from its 10 uA value, 1 uA to 50 uA, code 8 | at most 6% | 2.69% | fast_hot |
 | span_low_min / span_high_min: lowest gain over the codes at 1 uA | at most 1.7 | 1.009 / 1.043 | fast_hot |
 | span_low_max / span_high_max: highest gain over the codes at 1 uA | at least 2.6 | 3.732 / 3.493 | slow_cold |
 | span_low_monotonic / span_high_monotonic: reversals in code | 0 | 0 / 0 | all |
-| mismatch_sigma: gain sigma/mean, 100 nA, code 8, 30 samples | at most 3% | 1.90% | tt |
-| bw_low: -3 dB bandwidth at 10 nA | at least 5 kHz | 5.47 kHz | fast_hot |
+| mismatch_sigma: gain sigma/mean, 100 nA, code 8, 30 samples | at most 3% | 1.92% | tt |
+| bw_low: -3 dB bandwidth at 10 nA | at least 5 kHz | 5.49 kHz | fast_hot |
 | bw_high: -3 dB bandwidth at 10 uA | at least 500 kHz | 630 kHz | slow_cold |
 | idd_low: supply less input at 10 nA, low range | at most 4 uA | 3.63 uA | tt |
 | idd_high: supply less input at 1 uA, high range | at most 80 uA | 36.2 uA | tt |
@@ -87,7 +87,7 @@ worst value over the three corners is given (tt 3.3 V 27 C, slow_cold ss
 | flat_deep (stretch): gain deviation, 1 nA to 1 uA, up to 85 C | at most 8% | 3.51% | slow_cold, -40 C |
 
 The mismatch row is run at tt in CI. `make mismatch-cold` runs it at
-slow_cold, where it gave 2.42% over 30 samples. The main curves are in
+slow_cold, where it gave 2.44% over 30 samples. The main curves are in
 `doc/gain_vs_current.png` and `doc/gain_vs_code.png`, drawn by
 `make plots` (`scripts/plot_curves.py`) from the data of the last run.
 
