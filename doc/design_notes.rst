@@ -3,7 +3,10 @@ Design notes
 
 Each entry is a failure met while the first cut was built, with its cause and
 the fix that the cells or benches now carry. Figures come from the schematic
-with estimated wire loads, simulated by the bench named in the entry.
+with estimated wire loads. Whole-circuit figures come from the bench named in
+the entry, run by ``signoff sim`` or ``signoff run``. Figures of a single
+block come from block decks run by hand outside the project, which are not
+committed.
 
 Level shifter keepers drew static current
 -----------------------------------------
@@ -68,6 +71,17 @@ roughly 800 Hz, so the loop ran five times slower. The switch now sits on the
 top plate, where it is reverse biased in the low range and its conductance is
 in the picosiemens. The bandwidth is now 5.4 kHz at fast_hot.
 
+Low cascode bias left M1L without headroom
+------------------------------------------
+
+In the first signal-path run (ideal gate drive, tt) the low-range gain fell
+from 1.85 to 1.72 at 1 uA. VCASL was one VGS of a 0.2-square diode (0.60 V),
+and the low cascodes left M1L and M3L only 45 mV and 37 mV of drain voltage
+there. The diode is now 0.025 square (VCASL 0.81 V at tt), which leaves M1L
+0.20 to 0.32 V over the low range. In the same run the cascode bias diode was
+first found unconnected to its bias current, which left VCASL at 0 V. The bias
+current now enters the VCASL node directly.
+
 Cascode bias stacked with body effect
 -------------------------------------
 
@@ -102,3 +116,11 @@ current. The 3 pF capacitor was dropped, because the larger halves now slow
 the gate against the node B sink on their own, and the ICTRL mirror went to
 400 um^2 per device. The start-up now settles in 109 us at slow_cold, with the
 gain sigma at 1.9% (tt) and 2.4% (slow_cold).
+
+Input device above its leakage limit
+------------------------------------
+
+The first duplicator used 84/1.9 PMOS devices, 44 squares, against the limit
+of 43 squares that keeps the input device ten times above its off current at
+10 nA on the fast corner at 125 C. The devices are now 80/1.9 (42 squares,
+152 um^2, still above the 150 um^2 that the mismatch budget needs).

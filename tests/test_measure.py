@@ -35,27 +35,15 @@ def test_table_missing_file_fails(tmp_path):
         measure.read_table(str(tmp_path / "none.dat"), 2)
 
 
-def test_table_garbled_line_fails(tmp_path):
-    path = write(tmp_path / "a.dat", ["1 2", "1 two"])
-    with pytest.raises(MeasureError, match="not a number"):
-        measure.read_table(path, 2)
-
-
-def test_table_wrong_width_fails(tmp_path):
-    path = write(tmp_path / "a.dat", ["1 2 3"])
-    with pytest.raises(MeasureError, match="columns"):
-        measure.read_table(path, 2)
-
-
-def test_table_empty_fails(tmp_path):
-    path = write(tmp_path / "a.dat", ["# only a header"])
-    with pytest.raises(MeasureError, match="no data"):
-        measure.read_table(path, 2)
-
-
-def test_table_nan_fails(tmp_path):
-    path = write(tmp_path / "a.dat", ["1 nan"])
-    with pytest.raises(MeasureError, match="not finite"):
+@pytest.mark.parametrize("lines, message", [
+    (["1 2", "1 two"], "not a number"),
+    (["1 2 3"], "columns"),
+    (["# only a header"], "no data"),
+    (["1 nan"], "not finite"),
+])
+def test_table_bad_content_fails(tmp_path, lines, message):
+    path = write(tmp_path / "a.dat", lines)
+    with pytest.raises(MeasureError, match=message):
         measure.read_table(path, 2)
 
 
