@@ -1,5 +1,5 @@
 * churm_bias
-.subckt churm_bias VDD VSS RANGE RANGEB IBS IBD IBV1 IBV2 IBC
+.subckt churm_bias VDD VSS RANGE RANGEB IBS IBD IBV1 IBV2
 
 * beta multiplier core
 * NMOS unit 10u/4u, weak inversion at 100 nA, about 1 mV sigma offset against the 59 mV across the resistor
@@ -50,7 +50,6 @@ xmo_ibs IBS pgate VDD VDD sg13_hv_pmos w=2u l=10u ng=2 as=0.6p ad=0.6p ps=5.2u p
 xmo_ibd IBD pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmo_ibv1 IBV1 pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmo_ibv2 IBV2 pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmo_ibc IBC pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * high range adders
 * Nine more mirror units per output, switched by a transmission gate in the drain.
@@ -72,7 +71,5 @@ xmh_ibv2 hi_ibv2 pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=2
 xsp_ibv2 IBV2 RANGEB hi_ibv2 VDD sg13_hv_pmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsn_ibv2 IBV2 RANGE hi_ibv2 VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-xmh_ibc hi_ibc pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=23.4u pd=23.4u
-xsp_ibc IBC RANGEB hi_ibc VDD sg13_hv_pmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsn_ibc IBC RANGE hi_ibc VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 .ends churm_bias
+
