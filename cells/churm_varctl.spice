@@ -1,5 +1,5 @@
 * churm_varctl
-.subckt churm_varctl VDD VSS MID GATE IB ICTRL
+.subckt churm_varctl VDD VSS MID GATE IB ICTRL END
 
 * ICTRL input and mirrors
 xmpc ICTRL ICTRL VDD VDD sg13_hv_pmos w=20u l=20u ng=2 as=6p ad=6p ps=40.6u pd=40.6u $ 400 um2 for matching, W/L 1 leaves 1.2 V VSD on xmpg at ss -40 C; more area slows the start-up, because ICTRL charges these gates
@@ -31,4 +31,12 @@ xmpd nodeb nodeb nodes nodes sg13_hv_pmos w=40u l=20u ng=2 as=12p ad=12p ps=80.6
 xmnf follow follow VSS VSS sg13_hv_nmos w=160u l=8u ng=2 as=48p ad=48p ps=320.6u pd=320.6u $ weak inversion, holds xmpf VSD near that of xmpd
 xmns nodeb follow VSS VSS sg13_hv_nmos w=160u l=8u ng=2 as=48p ad=48p ps=320.6u pd=320.6u $ copy of xmnf, long L for low DIBL at VB 0.15 V
 
+* Hold MID at the VAR's end while the VAR is off
+* With the VAR off, MID floats on the follower's gate and rides up with its
+* source and well to near VDD at power-up. Connecting the VAR then dumps that
+* charge into GX, G1 and G2 and the output overshoots several times. The
+* detector has the VAR's own VGS, so the switch opens as the VAR turns on.
+xmpo hold pref VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ Ib/20 pull-up, 2.5 nA in the low range
+xmdt hold GATE END VSS sg13_hv_nmos w=40u l=2u ng=2 as=6p ad=6p ps=42u pd=42u $ 20 squares, against the 6 of the gate diode, sink the pull-up from code 1 on
+xmsw MID hold END VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ VGS near 0 in use, leaks picoamps against 70 nA in the VAR
 .ends
