@@ -205,21 +205,48 @@ def function(folder):
     say("errors", errors)
 
 
-# file, time at which the last supply reaches 90 % (us)
-STARTUP_CASES = [("startup_fast.dat", 9), ("startup_slow.dat", 900), ("startup_late.dat", 119)]
+STARTUP_CASES = ["fast", "slow", "late"] + [f"dip{level}_{hold}" for level in ("0", "1.0", "1.8") for hold in ("10u", "1m")]
+
+
+def last_rise(time, value, fraction=0.9):
+    # the last upward crossing of a fraction of the final value
+    target = fraction * value[-1]
+    if value[-1] <= 0:
+        raise MeasureError("supply ends at or below zero")
+    for k in range(len(time) - 1, 0, -1):
+        if value[k - 1] < target <= value[k]:
+            share = (target - value[k - 1]) / (value[k] - value[k - 1])
+            return time[k - 1] + share * (time[k] - time[k - 1])
+    if value[0] >= target:
+        return time[0]
+    raise MeasureError("supply never rises through 90 % of its final value")
+
+
+def peak_ratio(time, value, start):
+    final = value[-1]
+    if final == 0:
+        raise MeasureError("final value is zero")
+    return max(abs(v) for t, v in zip(time, value) if t >= start) / abs(final)
 
 
 def startup(folder):
-    for name, ready in STARTUP_CASES:
-        rows = read_table(os.path.join(folder, name), 3)
+    for name in STARTUP_CASES:
+        rows = read_table(os.path.join(folder, f"startup_{name}.dat"), 5)
         time = [row[0] for row in rows]
         out = [row[2] for row in rows]
-        print(f"{name}:", flush=True)
-        say("settle_us", settle_time(time, out, ready * 1e-6, 0.02) * 1e6)
+        ready = max(last_rise(time, [row[3] for row in rows]), last_rise(time, [row[4] for row in rows]))
+        print(f"{name}, last supply at 90 % at {ready * 1e6:.1f} us:", flush=True)
+        say("settle_us", settle_time(time, out, ready, 0.02) * 1e6)
         say("gain_end", rows[-1][2] / rows[-1][1])
+        say("peak_ratio", peak_ratio(time, out, ready))
 
 
-COMMANDS = {"flat": flat, "span": span, "mismatch": mismatch, "bw": bw, "loop": loop, "function": function, "startup": startup}
+def idd(folder):
+    check_operating_points(folder)
+    print("operating points converged", flush=True)
+
+
+COMMANDS = {"idd": idd, "flat": flat, "span": span, "mismatch": mismatch, "bw": bw, "loop": loop, "function": function, "startup": startup}
 
 
 def main(argv):

@@ -1,7 +1,10 @@
-* Churm start-up, low range, 100 nA, code 8
+* Churm start-up and brown-out, low range, 100 nA, code 8
 .include cells/churm.spice
-.param ramp=10u delay=0
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
+
+* VDD ramps in {ramp}, and from {dip} falls in 1 us to {bottom}, stays there
+* for {hold} and ramps back in 10 us
+.param ramp=10u delay=0 dip=10 bottom=0 hold=10u
+vdd vdd 0 pwl(0 0 {ramp} {vdd} {dip} {vdd} {dip+1u} {bottom} {dip+1u+hold} {bottom} {dip+11u+hold} {vdd})
 vddl vddl 0 {vdd}
 
 * VDDD and the code pins arrive together, code 8 and low range
@@ -26,25 +29,34 @@ set wr_singlescale
 
 * 10 us ramp
 tran 0.2u 400u 0 1u uic
-let input = i(vin)
-let output = i(vout)
-wrdata startup_fast.dat input output
+wrdata startup_fast.dat i(vin) i(vout) v(vdd) v(vddd)
 
 * 1 ms ramp
 alterparam ramp=1m
 reset
 tran 1u 1400u 0 2u uic
-let input = i(vin)
-let output = i(vout)
-wrdata startup_slow.dat input output
+wrdata startup_slow.dat i(vin) i(vout) v(vdd) v(vddd)
 
 * VDDD 100 us after VDD
 alterparam ramp=10u
 alterparam delay=110u
 reset
-tran 0.2u 500u 0 1u uic
-let input = i(vin)
-let output = i(vout)
-wrdata startup_late.dat input output
+tran 0.2u 500u 0 0.5u uic
+wrdata startup_late.dat i(vin) i(vout) v(vdd) v(vddd)
+
+* brown-out from 300 us, to 0, 1.0 and 1.8 V for 10 us and 1 ms
+alterparam delay=0
+alterparam dip=300u
+foreach level 0 1.0 1.8
+  alterparam bottom=$level
+  alterparam hold=10u
+  reset
+  tran 0.2u 730u 0 1u uic
+  wrdata startup_dip{$level}_10u.dat i(vin) i(vout) v(vdd) v(vddd)
+  alterparam hold=1m
+  reset
+  tran 0.5u 1720u 0 1u uic
+  wrdata startup_dip{$level}_1m.dat i(vin) i(vout) v(vdd) v(vddd)
+end
 .endc
 .end

@@ -232,18 +232,78 @@ def test_function_without_samples_fails(tmp_path):
 
 # start-up
 
-def test_startup_settle_and_gain(tmp_path, capsys):
-    for name, ready in measure.STARTUP_CASES:
-        rows = []
-        for k in range(2001):
-            t = k * 1e-6
-            out = 2e-7 if t > (ready + 40) * 1e-6 else 0.0
-            rows.append(f"{t:.9g} 1e-7 {out:.9g}")
-        write(tmp_path / name, rows)
+def startup_rows(supply_at, out_at, overshoot=1.0, dip=None):
+    # VDD steps to 3.3 V at supply_at (us), with an optional dip (start, end)
+    # to 1 V; VDDD is 1.2 V from 0; IOUT steps to overshoot x 200 nA at
+    # out_at and to 200 nA 10 us later
+    rows = []
+    for k in range(2001):
+        t = k * 1e-6
+        vdd = 3.3 if t >= supply_at * 1e-6 else 0.0
+        if dip and dip[0] * 1e-6 <= t < dip[1] * 1e-6:
+            vdd = 1.0
+        out = 0.0
+        if t >= out_at * 1e-6:
+            out = 2e-7 * (overshoot if t < (out_at + 10) * 1e-6 else 1.0)
+        rows.append(f"{t:.9g} 1e-7 {out:.9g} {vdd:.9g} 1.2")
+    return rows
+
+
+def write_startup(folder, **case):
+    for name in measure.STARTUP_CASES:
+        write(folder / f"startup_{name}.dat", startup_rows(**case))
+
+
+def test_startup_settle_gain_and_peak(tmp_path, capsys):
+    write_startup(tmp_path, supply_at=100, out_at=130, overshoot=1.5)
     measure.startup(str(tmp_path))
     out = capsys.readouterr().out
-    assert out.count("settle_us = 40\n") == 3
-    assert out.count("gain_end = 2\n") == 3
+    cases = len(measure.STARTUP_CASES)
+    # ready at 99.9 us (90 % of the 1 us step), last off-target sample at 139 us
+    assert out.count("settle_us = 39.1\n") == cases
+    assert out.count("gain_end = 2\n") == cases
+    assert out.count("peak_ratio = 1.5\n") == cases
+
+
+def test_startup_counts_from_the_last_supply_rise(tmp_path, capsys):
+    # a dip to 1 V from 500 to 600 us moves the count to the return at
+    # 599 + 1.97 / 2.3 us, and the last off-target sample is at 649 us
+    write_startup(tmp_path, supply_at=100, out_at=650, dip=(500, 600))
+    measure.startup(str(tmp_path))
+    ready = 599 + 1.97 / 2.3
+    assert f"settle_us = {649 - ready:.6g}\n" in capsys.readouterr().out
+
+
+def test_startup_ignores_peaks_before_the_supply(tmp_path, capsys):
+    write_startup(tmp_path, supply_at=300, out_at=100, overshoot=3.0)
+    measure.startup(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "peak_ratio = 1\n" in out
+    assert "settle_us = 0\n" in out
+
+
+def test_startup_without_supply_fails(tmp_path):
+    rows = [f"{k * 1e-6:.9g} 1e-7 2e-7 0 1.2" for k in range(100)]
+    for name in measure.STARTUP_CASES:
+        write(tmp_path / f"startup_{name}.dat", rows)
+    with pytest.raises(MeasureError, match="supply ends"):
+        measure.startup(str(tmp_path))
+
+
+def test_startup_missing_case_fails(tmp_path):
+    write_startup(tmp_path, supply_at=100, out_at=130)
+    os.remove(tmp_path / f"startup_{measure.STARTUP_CASES[-1]}.dat")
+    with pytest.raises(MeasureError, match="missing"):
+        measure.startup(str(tmp_path))
+
+
+def test_idd_fails_on_transient_fallback(tmp_path, capsys):
+    write(tmp_path / "run.log", ["Note: Starting source stepping", "Note: Transient op started"])
+    with pytest.raises(MeasureError, match="transient"):
+        measure.idd(str(tmp_path))
+    write(tmp_path / "run.log", ["Note: Dynamic gmin stepping completed"])
+    measure.idd(str(tmp_path))
+    assert "converged" in capsys.readouterr().out
 
 
 # command line
