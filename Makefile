@@ -2,8 +2,9 @@
 
 BENCHES := flat span mismatch bw idd function loop startup
 CONFIG := signoff/churm.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test check plots mismatch-cold
+.PHONY: all sim test check plots mismatch-cold layout layout-png
 
 all:
 	@echo "Churm is hand-written SPICE and needs no build; run make sim or make check."
@@ -14,8 +15,9 @@ sim:
 test:
 	python3 -m pytest -q tests
 
-check: test
+check: test layout
 	signoff run $(CONFIG)
+	signoff run signoff/churm_core.toml
 
 # curves for the documents, from the last signoff run
 plots:
@@ -24,3 +26,11 @@ plots:
 # the mismatch row at -40 C, outside CI
 mismatch-cold:
 	signoff sim $(CONFIG) mismatch --corner slow_cold
+
+# the drawn core, from the kit's PCells
+layout:
+	$(KLAYOUT) -r scripts/layout_core.py
+
+# picture of the drawn core for the documents
+layout-png: layout
+	$(KLAYOUT) -r scripts/layout_png.py
