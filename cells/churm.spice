@@ -29,13 +29,8 @@ xout  VDD VSS rng rngb odl odh IOUT vcasl vcash churm_out
 * estimated wire loads
 cw1 D1 VSS 40f
 cw2 D2 VSS 40f
-cw3 g1 VSS 60f
-cw4 g2 VSS 60f
-cw5 gx VSS 60f
 cw6 vr1 VSS 20f
 cw7 vr2 VSS 20f
 cw8 IIN VSS 50f
 cw9 IOUT VSS 50f
-cw10 odl VSS 20f
-cw11 odh VSS 40f
 .ends
