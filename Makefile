@@ -24,3 +24,8 @@ plots:
 # the mismatch row at -40 C, outside CI
 mismatch-cold:
 	signoff sim $(CONFIG) mismatch --corner slow_cold
+
+# LU.b and wide-metal spacing on the drawn core
+.PHONY: rules
+rules:
+	python3 scripts/layout_rules.py build/gds/churm_core.gds churm_core
