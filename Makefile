@@ -4,7 +4,7 @@ BENCHES := flat span mismatch bw idd function loop startup
 CONFIG := signoff/churm.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test check plots mismatch-cold layout layout-png
+.PHONY: all sim test check plots mismatch-cold layout layout-png rules
 
 all:
 	@echo "Churm is hand-written SPICE and needs no build; run make sim or make check."
@@ -15,7 +15,7 @@ sim:
 test:
 	python3 -m pytest -q tests
 
-check: test layout
+check: test layout rules
 	signoff run $(CONFIG)
 	signoff run signoff/churm_core.toml
 
@@ -34,3 +34,7 @@ layout:
 # picture of the drawn core for the documents
 layout-png: layout
 	$(KLAYOUT) -r scripts/layout_png.py
+
+# LU.b and wide-metal spacing on the drawn core
+rules: layout
+	python3 scripts/layout_rules.py build/gds/churm_core.gds churm_core
