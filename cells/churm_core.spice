@@ -13,27 +13,27 @@ xm3lc ODL GX VSS VSS sg13_hv_nmos w=56u l=5u ng=2 as=8.4p ad=8.4p ps=57u pd=57u
 xm3ld ODL GX VSS VSS sg13_hv_nmos w=56u l=5u ng=2 as=8.4p ad=8.4p ps=57u pd=57u
 
 * high segment, unit 343/0.7 (490 squares, IC 0.3 at 50 uA with the low unit)
-xm2h  s2h G2 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=8 as=51p ad=51p ps=350u pd=350u
-xm1ha s1h G1 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=8 as=51p ad=51p ps=350u pd=350u
-xm1hb s1h G1 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=8 as=51p ad=51p ps=350u pd=350u
-xm1hc s1h G1 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=8 as=51p ad=51p ps=350u pd=350u
-xm1hd s1h G1 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=8 as=51p ad=51p ps=350u pd=350u
-xm3ha ODH GX VSS VSS sg13_hv_nmos w=343u l=0.7u ng=8 as=51p ad=51p ps=350u pd=350u
-xm3hb ODH GX VSS VSS sg13_hv_nmos w=343u l=0.7u ng=8 as=51p ad=51p ps=350u pd=350u
-xm3hc ODH GX VSS VSS sg13_hv_nmos w=343u l=0.7u ng=8 as=51p ad=51p ps=350u pd=350u
-xm3hd ODH GX VSS VSS sg13_hv_nmos w=343u l=0.7u ng=8 as=51p ad=51p ps=350u pd=350u
+xm2h  s2h G2 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm1ha s1h G1 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm1hb s1h G1 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm1hc s1h G1 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm1hd s1h G1 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm3ha ODH GX VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm3hb ODH GX VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm3hc ODH GX VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm3hd ODH GX VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
 
 * loop cascodes, matched to the output cascodes in churm_out
 xmc1l D1 VCASL s1l VSS sg13_hv_nmos w=40u l=1u ng=2 as=6p ad=6p ps=42u pd=42u
 xmc2l D2 VCASL s2l VSS sg13_hv_nmos w=40u l=1u ng=2 as=6p ad=6p ps=42u pd=42u
 
 * range switches in the drain path; 24 squares keep the off leakage near 0.3 nA at ff 125 C
-xmc1h D1 VCASH s1h VSS sg13_hv_nmos w=24u l=1u ng=2 as=3.6p ad=3.6p ps=26u pd=26u
-xmc2h D2 VCASH s2h VSS sg13_hv_nmos w=24u l=1u ng=2 as=3.6p ad=3.6p ps=26u pd=26u
+xmc1h D1 VCASH s1h VSS sg13_hv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
+xmc2h D2 VCASH s2h VSS sg13_hv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
 
 * followers, weak inversion at the top of each range for gm = I/UT
-xm4 VDD F1 G1 VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=6p ad=6p ps=44u pd=44u
-xm5 VDD F2 G2 VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=3p ad=3p ps=22u pd=22u
+xm4 VDD F1 G1 VSS sg13_hv_nmos w=40u l=0.5u ng=8 as=6p ad=6p ps=48u pd=48u
+xm5 VDD F2 G2 VSS sg13_hv_nmos w=20u l=0.5u ng=4 as=3p ad=3p ps=24u pd=24u
 
 * potentiometer halves, matched to the diodes in churm_varctl
 * 384 um^2 each for 0.36 mV sigma(VT). W/L 6 keeps R1 parallel R2 at 42 kOhm

@@ -3,7 +3,7 @@
 
 * output cascodes, matched to the loop cascodes in churm_core
 xmc3l IOUT D1 ODL VSS sg13_hv_nmos w=40u l=1u ng=2 as=6p ad=6p ps=42u pd=42u
-xmc3h IOUT VCASH ODH VSS sg13_hv_nmos w=24u l=1u ng=2 as=3.6p ad=3.6p ps=26u pd=26u
+xmc3h IOUT VCASH ODH VSS sg13_hv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
 
 * Every cascode gate sits at D1 (the low ones always, the high ones in the
 * high range), so each cascode source lands one cascode VGS below D1 at any

@@ -7,11 +7,11 @@ import pya
 # device sizes, as in cells/churm_core.spice
 SIZES = {
     "low": {"w": "56u", "l": "5u", "ng": 2},
-    "high": {"w": "343u", "l": "0.7u", "ng": 8},
+    "high": {"w": "343u", "l": "0.7u", "ng": 16},
     "cascode": {"w": "40u", "l": "1u", "ng": 2},
-    "switch": {"w": "24u", "l": "1u", "ng": 2},
-    "m4": {"w": "40u", "l": "0.5u", "ng": 4},
-    "m5": {"w": "20u", "l": "0.5u", "ng": 2},
+    "switch": {"w": "24u", "l": "1u", "ng": 4},
+    "m4": {"w": "40u", "l": "0.5u", "ng": 8},
+    "m5": {"w": "20u", "l": "0.5u", "ng": 4},
     "var": {"w": "48u", "l": "8u", "ng": 2},
 }
 
