@@ -174,8 +174,19 @@ FUNCTION_STEPS = [
     ("high range, 50 uA, code 15", 780, 800, 2.6, 4.0),
     ("high range, 50 uA, code 0", 880, 900, 0.9, 1.1),
     ("high range, 10 uA, code 8", 980, 1000, 1.8, 2.2),
+    ("high range, 1 uA, code 8", 1030, 1050, 1.8, 2.2),
+    ("low range, 1 uA, code 8", 1130, 1150, 1.8, 2.2),
     ("low range, 100 nA, code 8", 1350, 1400, 1.8, 2.2),
 ]
+
+# time of the change and end of the settled window that follows it (us)
+RANGE_CHANGES = [
+    ("low to high range at 1 uA", 450, 600),
+    ("high to low range at 1 uA", 1050, 1150),
+]
+RANGE_FLOOR = 0.5
+RANGE_SETTLE_US = 20
+RANGE_TOLERANCE = 0.02
 
 
 def window_gains(rows, start, end):
@@ -185,23 +196,51 @@ def window_gains(rows, start, end):
     return gains
 
 
+def range_change(rows, change, end, settle=RANGE_SETTLE_US):
+    """Lowest value over the settled value after a range change, and the largest
+    relative error from settle us after the change up to end. Rows hold the
+    time and the current that the load passes on."""
+    before = [row for row in rows if row[0] * 1e6 < change]
+    after = [row for row in rows if change <= row[0] * 1e6 <= end]
+    late = [row for row in after if row[0] * 1e6 >= change + settle]
+    if not before or len(late) < 3:
+        raise MeasureError(f"too few samples around the range change at {change} us")
+    final = after[-1][1]
+    if final <= 0:
+        raise MeasureError(f"settled current {final:.4g} A after the range change at {change} us is not positive")
+    dip = min(row[1] for row in after) / final
+    error = max(abs(row[1] / final - 1) for row in late)
+    return dip, error
+
+
 def function(folder):
-    rows = read_table(os.path.join(folder, "function.dat"), 3)
+    rows = read_table(os.path.join(folder, "function.dat"), 4)
     errors = 0
     for number, (label, start, end, low, high) in enumerate(FUNCTION_STEPS):
         gains = window_gains(rows, start, end)
         gain = gains[-1]
         spread = (max(gains) - min(gains)) / abs(gain)
-        verdict = "ok"
+        faults = []
         if not low <= gain <= high:
-            errors += 1
-            verdict = f"outside {low} to {high}"
+            faults.append(f"outside {low} to {high}")
         if spread > 0.01:
-            errors += 1
-            verdict += f", not settled ({spread:.2%})"
-        print(f"step {number + 1}, {label}: gain {gain:.4f}, {verdict}", flush=True)
+            faults.append(f"not settled ({spread:.2%})")
+        errors += len(faults)
+        print(f"step {number + 1}, {label}: gain {gain:.4f}, {', '.join(faults) or 'ok'}", flush=True)
         if number == 0:
             say("gain_mid", gain)
+    for label, change, end in RANGE_CHANGES:
+        dip, error = range_change([(row[0], row[3]) for row in rows], change, end)
+        faults = []
+        if dip < RANGE_FLOOR:
+            faults.append(f"falls below {RANGE_FLOOR:g} of its settled value")
+        if error > RANGE_TOLERANCE:
+            faults.append(f"more than {RANGE_TOLERANCE:.0%} off {RANGE_SETTLE_US} us later")
+        errors += len(faults)
+        print(f"range change at {change} us, {label}: lowest {dip:.3f} of the settled current, "
+              f"{error:.2%} off after {RANGE_SETTLE_US} us, {', '.join(faults) or 'ok'}", flush=True)
+        say("range_dip", dip)
+        say("range_error_pct", error * 100)
     say("errors", errors)
 
 

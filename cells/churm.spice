@@ -14,17 +14,18 @@ xls1 VDD VDDD VSS CODE1 c1 c1b VDD VSS churm_ls
 xls0 VDD VDDD VSS CODE0 c0 c0b VDD VSS churm_ls
 xlsr VDD VDDD VSS RANGE rng rngb VDD VSS churm_ls
 
-* bias and tap control
-xbias VDD VSS rng rngb ibs ibd ibv1 ibv2 vcasl churm_bias
+* bias and tap control, whose range follows brng
+xrange VDD VSS rng rngb vcash vcasl brng brngb crng crngb churm_range
+xbias VDD VSS brng brngb ibs ibd ibv1 ibv2 vcasl churm_bias
 xdac VDD VSS ibd c3 c2 c1 c0 c3b c2b c1b c0b ictrl1 ictrl2 churm_dac
-xvc1 VDD VSS mid1 vr1 ibv1 ictrl1 churm_varctl
-xvc2 VDD VSS mid2 vr2 ibv2 ictrl2 churm_varctl
+xvc1 VDD VSS brng brngb mid1 vr1 ibv1 ictrl1 churm_varctl
+xvc2 VDD VSS brng brngb mid2 vr2 ibv2 ictrl2 churm_varctl
 
 * signal path
 xdup  VDD VSS IIN D1 D2 churm_dup
 xcore VDD VSS D1 D2 F1 F2 g1 g2 gx mid1 mid2 vr1 vr2 vcasl vcash odl odh churm_core
-xsink VSS ibs rng g1 g2 D1 D2 churm_sink
-xout  VDD VSS rng rngb odl odh IOUT vcasl vcash churm_out
+xsink VDD VSS ibs crng crngb g1 g2 D1 D2 churm_sink
+xout  VDD VSS rng rngb brngb odl odh IOUT vcasl vcash churm_out
 
 * estimated wire loads
 cw1 D1 VSS 40f

@@ -1,5 +1,5 @@
 * churm_sink
-.subckt churm_sink VSS IBS RANGE G1 G2 D1 D2
+.subckt churm_sink VDD VSS IBS RANGE RANGEB G1 G2 D1 D2
 
 * follower sinks, 2-square unit in weak inversion down to 0.15 V at ff 125 C
 xmd  IBS IBS VSS VSS sg13_hv_nmos w=8u l=4u as=2.4p ad=2.4p ps=16.6u pd=16.6u
@@ -22,6 +22,46 @@ xc2h t2 VSS cap_cmim w=52u l=52u
 xc2i t2 VSS cap_cmim w=52u l=52u
 xc2j t2 VSS cap_cmim w=52u l=52u
 xc2k t2 VSS cap_cmim w=52u l=52u
-xsw1 D1 RANGE t1 VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=15p ad=15p ps=106u pd=106u
-xsw2 D2 RANGE t2 VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=15p ad=15p ps=106u pd=106u
+xsw1 D1 close t1 VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=15p ad=15p ps=106u pd=106u
+xsw2 D2 close t2 VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=15p ad=15p ps=106u pd=106u
+
+* plate hold switches
+* While the range is low each plate is held at its D node by a buffer, so the
+* range switch closes with no charge to share and leaks nothing at 125 C.
+xmh1 b1 hold t1 VSS sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmh2 b2 hold t2 VSS sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* range switch drive, opening over about a microsecond at half of IBS
+* A slow fall shares the channel charge of the range switches between D and
+* the plate, where a fast one would kick D down by about 20 mV.
+xpc close RANGEB VDD VDD sg13_hv_pmos w=8u l=0.4u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xnc close RANGEB nl VSS sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnl nl IBS VSS VSS sg13_hv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* hold switch drive, break-before-make
+* hold falls with RANGE, before close has risen, and rises only once close
+* has fallen below the NOR threshold.
+xph1 nh RANGE VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xph2 hold close nh VDD sg13_hv_pmos w=2u l=0.4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnh1 hold RANGE VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnh2 hold close VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnh3 nh RANGE VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ defines nh in the high range
+
+* plate buffers, unity-gain amplifiers with NMOS inputs
+* Each tail takes half of IBS (50 nA at tt in the low range). The input pair
+* keeps its tail above 0.15 V with D at 0.45 V (10 nA, ff, 125 C). The output
+* side is eight times the input side in both the pair and the mirror, so the
+* buffer sources up to eight tails into its plate and charges 16 pF to D
+* within about 100 us of power-up, for the same idle current.
+xmt1 e1 IBS VSS VSS sg13_hv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmi1 a1 D1 e1 VSS sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmf1 b1 b1 e1 VSS sg13_hv_nmos w=32u l=2u ng=4 as=4.8p ad=4.8p ps=34u pd=34u
+xml1 a1 a1 VDD VDD sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmo1 b1 a1 VDD VDD sg13_hv_pmos w=32u l=8u ng=4 as=4.8p ad=4.8p ps=34u pd=34u
+
+xmt2 e2 IBS VSS VSS sg13_hv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmi2 a2 D2 e2 VSS sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmf2 b2 b2 e2 VSS sg13_hv_nmos w=32u l=2u ng=4 as=4.8p ad=4.8p ps=34u pd=34u
+xml2 a2 a2 VDD VDD sg13_hv_pmos w=4u l=8u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmo2 b2 a2 VDD VDD sg13_hv_pmos w=32u l=8u ng=4 as=4.8p ad=4.8p ps=34u pd=34u
 .ends

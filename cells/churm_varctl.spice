@@ -1,5 +1,5 @@
 * churm_varctl
-.subckt churm_varctl VDD VSS MID GATE IB ICTRL
+.subckt churm_varctl VDD VSS RANGE RANGEB MID GATE IB ICTRL
 
 * ICTRL input and mirrors
 xmpc ICTRL ICTRL VDD VDD sg13_hv_pmos w=20u l=20u ng=2 as=6p ad=6p ps=40.6u pd=40.6u $ 400 um2 for matching, W/L 1 leaves 1.2 V VSD on xmpg at ss -40 C; more area slows the start-up, because ICTRL charges these gates
@@ -30,5 +30,17 @@ xmpd nodeb nodeb nodes nodes sg13_hv_pmos w=40u l=20u ng=2 as=12p ad=12p ps=80.6
 * xmpd carry equal currents even when the 2 Ib source is off by several percent.
 xmnf follow follow VSS VSS sg13_hv_nmos w=160u l=8u ng=2 as=48p ad=48p ps=320.6u pd=320.6u $ weak inversion, holds xmpf VSD near that of xmpd
 xmns nodeb follow VSS VSS sg13_hv_nmos w=160u l=8u ng=2 as=48p ad=48p ps=320.6u pd=320.6u $ copy of xmnf, long L for low DIBL at VB 0.15 V
+
+* Kick the mirrors on a range change
+* The sink and follow mirrors are large for matching and, left alone, settle
+* several us behind their inputs when the currents change tenfold. On the way
+* down they over-sink nodeb meanwhile, and VR and GX collapse for 15 us.
+* RANGE and RANGEB couple in at once the charge that each diode node needs
+* for its n UT ln 10 step, so both sides of nodeb change together.
+xck1 sink RANGE cap_cmim w=16u l=16u $ 0.38 pF
+xck2 follow RANGE cap_cmim w=9u l=9u $ 0.12 pF
+xck3 ICTRL RANGEB cap_cmim w=12u l=12u $ 0.22 pF
+xck4 IB RANGE cap_cmim w=6u l=6u $ 0.05 pF
+xck5 pref RANGEB cap_cmim w=4u l=4u $ 0.02 pF
 
 .ends

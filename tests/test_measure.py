@@ -186,27 +186,33 @@ def test_settle_time_counts_from_start():
 
 # function sequence
 
-def function_rows(gains):
+def function_rows(gains, copy=None):
+    """A 1 us grid over the whole sequence: 100 nA in, the step gains inside
+    their windows and 2 elsewhere, and the load copy given by copy(t)."""
     rows = []
-    for step, gain in zip(measure.FUNCTION_STEPS, gains):
-        start, end = step[1], step[2]
-        for k in range(5):
-            t = (start + (end - start) * k / 4) * 1e-6
-            rows.append(f"{t:.9g} 1e-7 {gain * 1e-7:.9g}")
+    for k in range(1401):
+        gain = 2.0
+        for step, value in zip(measure.FUNCTION_STEPS, gains):
+            if step[1] <= k <= step[2]:
+                gain = value
+        current = copy(k) if copy else 2e-8
+        rows.append(f"{k * 1e-6:.9g} 1e-7 {gain * 1e-7:.9g} {current:.9g}")
     return rows
 
 
-IN_WINDOW = [2.0, 2.0, 2.0, 2.0, 3.0, 1.0, 2.0, 2.0]
+IN_WINDOW = [2.0, 2.0, 2.0, 2.0, 3.0, 1.0, 2.0, 2.0, 2.0, 2.0]
 
 
 def test_function_in_windows_has_no_error(tmp_path, capsys):
     write(tmp_path / "function.dat", function_rows(IN_WINDOW))
     measure.function(str(tmp_path))
-    assert "errors = 0\n" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "errors = 0\n" in out
+    assert out.count("range_dip = 1\n") == 2
 
 
 def test_function_counts_gains_outside_windows(tmp_path, capsys):
-    gains = [2.0, 2.0, 2.0, 2.0, 3.0, 1.3, 2.0, 2.5]
+    gains = [2.0, 2.0, 2.0, 2.0, 3.0, 1.3, 2.0, 2.0, 2.0, 2.5]
     write(tmp_path / "function.dat", function_rows(gains))
     measure.function(str(tmp_path))
     out = capsys.readouterr().out
@@ -217,17 +223,109 @@ def test_function_counts_gains_outside_windows(tmp_path, capsys):
 def test_function_counts_unsettled_step(tmp_path, capsys):
     rows = function_rows(IN_WINDOW)
     start, end = measure.FUNCTION_STEPS[3][1:3]
-    rows.append(f"{(start + end) / 2 * 1e-6:.9g} 1e-7 2.1e-7")
-    rows.sort(key=lambda line: float(line.split()[0]))
+    rows[(start + end) // 2] = f"{(start + end) // 2 * 1e-6:.9g} 1e-7 2.1e-7 2e-8"
     write(tmp_path / "function.dat", rows)
     measure.function(str(tmp_path))
     assert "errors = 1\n" in capsys.readouterr().out
 
 
 def test_function_without_samples_fails(tmp_path):
-    write(tmp_path / "function.dat", function_rows(IN_WINDOW)[:-5])
+    start, end = measure.FUNCTION_STEPS[-1][1:3]
+    write(tmp_path / "function.dat", function_rows(IN_WINDOW)[:start])
     with pytest.raises(MeasureError, match="samples"):
         measure.function(str(tmp_path))
+
+
+def test_function_needs_the_load_copy(tmp_path):
+    rows = [" ".join(line.split()[:3]) for line in function_rows(IN_WINDOW)]
+    write(tmp_path / "function.dat", rows)
+    with pytest.raises(MeasureError, match="columns"):
+        measure.function(str(tmp_path))
+
+
+# range changes
+
+def change_rows(change, points):
+    """Rows of time (s) and copy current, 1 before the change, then points
+    given as (us after the change, current), held until the next point."""
+    rows = [(t * 1e-6, 1.0) for t in range(change - 10, change)]
+    times = [t for t, _ in points]
+    for k in range(0, 101):
+        value = [v for t, v in points if t <= k][-1] if k >= times[0] else 1.0
+        rows.append(((change + k) * 1e-6, value))
+    return rows
+
+
+def test_range_change_known_answer():
+    rows = change_rows(450, [(0, 1.0), (1, 0.4), (10, 0.97), (20, 1.01), (60, 1.0)])
+    dip, error = measure.range_change(rows, 450, 550)
+    assert dip == pytest.approx(0.4)
+    assert error == pytest.approx(0.01)
+
+
+def test_range_change_scales_with_the_settled_value():
+    rows = [(t, 2 * value) for t, value in change_rows(450, [(0, 1.0), (1, 0.4), (20, 1.01), (60, 1.0)])]
+    assert measure.range_change(rows, 450, 550) == pytest.approx((0.4, 0.01))
+
+
+@pytest.mark.parametrize("first, second", [(0.6, 0.4), (0.4, 0.6)])
+def test_range_change_picks_the_deepest_dip(first, second):
+    rows = change_rows(1050, [(0, 1.0), (1, first), (3, 1.0), (5, second), (7, 1.0)])
+    assert measure.range_change(rows, 1050, 1150)[0] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("early, late", [(1.03, 0.99), (0.99, 1.03)])
+def test_range_change_picks_the_largest_late_error(early, late):
+    rows = change_rows(1050, [(0, 1.0), (25, early), (30, 1.0), (40, late), (45, 1.0)])
+    assert measure.range_change(rows, 1050, 1150)[1] == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("at, counted", [(19, False), (21, True)])
+def test_range_change_error_counts_from_20_us(at, counted):
+    rows = change_rows(450, [(0, 1.0), (at, 1.05), (at + 1, 1.0)])
+    error = measure.range_change(rows, 450, 550)[1]
+    assert error == pytest.approx(0.05 if counted else 0.0)
+
+
+def test_range_change_sees_a_reversed_output():
+    rows = change_rows(450, [(0, 1.0), (1, -0.2), (2, 1.0)])
+    assert measure.range_change(rows, 450, 550)[0] == pytest.approx(-0.2)
+
+
+def test_range_change_after_the_window_is_ignored():
+    rows = change_rows(450, [(0, 1.0), (80, 0.1)])
+    assert measure.range_change(rows, 450, 520) == pytest.approx((1.0, 0.0))
+
+
+def test_range_change_without_late_samples_fails():
+    rows = change_rows(450, [(0, 1.0)])
+    with pytest.raises(MeasureError, match="too few"):
+        measure.range_change(rows[:25], 450, 550)
+
+
+def test_range_change_with_dead_output_fails():
+    rows = change_rows(450, [(0, 1.0), (5, 0.0)])
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.range_change(rows, 450, 550)
+
+
+@pytest.mark.parametrize("dip, late, count", [(0.45, 1.0, 1), (0.8, 1.03, 1), (0.3, 1.05, 2)])
+def test_function_counts_range_faults(tmp_path, capsys, dip, late, count):
+    change = measure.RANGE_CHANGES[1][1]
+
+    def copy(k):
+        if change <= k < change + 2:
+            return 2e-8 * dip
+        if change + 30 <= k < change + 35:
+            return 2e-8 * late
+        return 2e-8
+
+    write(tmp_path / "function.dat", function_rows(IN_WINDOW, copy))
+    measure.function(str(tmp_path))
+    out = capsys.readouterr().out
+    assert f"errors = {count}\n" in out
+    assert f"range_dip = {dip:.6g}\n" in out
+    assert f"range_error_pct = {abs(late - 1) * 100:.6g}\n" in out
 
 
 # start-up

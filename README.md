@@ -38,8 +38,9 @@ sets a = 0.5 (gain 2) by symmetry.
 | churm_bias | weak-inversion beta multiplier with an rppd resistor, its start-up, and PMOS current outputs scaled by 10 in the high range |
 | churm_dup | PMOS input diode and two copies with self-biased cascodes |
 | churm_core | M1, M2 and M3 in a low-range and a high-range segment, their loop cascodes (the high ones are the range switches), followers M4 and M5, and the VAR halves |
-| churm_sink | follower sinks and the compensation at D1 and D2, 16 pF more each in the high range |
-| churm_varctl | gate drive of one VAR from its own middle node |
+| churm_sink | follower sinks and the compensation at D1 and D2, 16 pF more each in the high range, whose plates buffers hold at D1 and D2 while the range is low |
+| churm_range | range sequencing: the bias follows RANGE up at once and down only after the high segments have faded out, and the 16 pF join once the high segments are in |
+| churm_varctl | gate drive of one VAR from its own middle node, with range kicks on its mirror gates |
 | churm_dac | 4-bit binary split of 16 unit currents, ICTRL2 = code x Iu |
 | churm_ls | VDDD-to-VDD level shifter, idle state set by a strap while VDDD is absent |
 | churm_out | output cascodes and the low and high cascode biases |
@@ -58,6 +59,13 @@ in order, are VDD VDDD VSS IIN IOUT CODE3 CODE2 CODE1 CODE0 RANGE.
 | RANGE | input | 0 is the low range (10 nA to 1 uA), 1 the high range (1 uA to 50 uA) |
 
 While VDDD is absent the level shifters hold code 8 and the low range.
+
+A range change takes effect in stages, so that IOUT stays above half of its
+settled value and within 2% of it 20 us after the change. Entering the high
+range, the bias currents rise at once, the high segments join as VCASH
+charges, and the 16 pF join with them. Leaving it, VCASH is released slowly,
+so the high segments fade out over about a microsecond while the
+potentiometer is still fast, and the bias currents fall about 9 us later.
 
 ## Results
 
