@@ -2,17 +2,18 @@
 .subckt churm_range VDD VSS RANGE RANGEB VCASH VCASL BRANGE BRANGEB CRANGE CRANGEB
 
 * slow release of VCASH
-* Leaving the high range, VCASH falls at a fraction of IBC into about 1.5 pF.
-* The high segments then fade out over about a microsecond while the bias,
-* and so the potentiometer, is still high. A faster fall would also kick GX
-* down through the drain-gate capacitance of M3H.
+* Leaving the high range, VCASH falls at a fraction of IBC into about 1.5 pF,
+* 0.1 V/us at slow_cold. The high segments then fade out over about 1.5 us
+* while the bias, and so the potentiometer, is still high. A faster fall would
+* also kick GX down through the drain-gate capacitance of M3H.
 xmrs VCASH RANGEB nr VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmrc nr VCASL VSS VSS sg13_hv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xcr VCASH VSS cap_cmim w=28u l=28u
 
 * timer for the bias range
 * The timer node falls from VDD at the same kind of current, so the bias
-* range follows about 3 us after the high segments have left.
+* range follows about 1 us after the high segments have left (10 us after
+* RANGE at slow_cold).
 xtp timer RANGEB VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xts timer RANGEB nt VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xtc nt VCASL VSS VSS sg13_hv_nmos w=0.5u l=30u as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -64,8 +64,9 @@ A range change takes effect in stages, so that IOUT stays above half of its
 settled value and within 2% of it 20 us after the change. Entering the high
 range, the bias currents rise at once, the high segments join as VCASH
 charges, and the 16 pF join with them. Leaving it, VCASH is released slowly,
-so the high segments fade out over about a microsecond while the
-potentiometer is still fast, and the bias currents fall about 9 us later.
+so the high segments fade out over about 1.5 us while the potentiometer
+is still fast, and the bias currents fall about 1 us after that (10 us after
+the change at slow_cold).
 
 ## Results
 
