@@ -21,7 +21,9 @@ r0 p0 code0 1k
 rr pr range 1k
 
 * input 100 nA, 1 uA, 50 uA, 10 uA, 1 uA, 100 nA with 1 us edges
-iin nin 0 pwl(0 100n 300u 100n 301u 1u 600u 1u 601u 50u 900u 50u 901u 10u 1000u 10u 1001u 1u 1150u 1u 1151u 100n)
+* The low range at 1 uA lasts 9 ms, because the control currents reach their
+* low-range value 3 to 8 ms after RANGE falls.
+iin nin 0 pwl(0 100n 300u 100n 301u 1u 600u 1u 601u 50u 900u 50u 901u 10u 1000u 10u 1001u 1u 10050u 1u 10051u 100n)
 cin nin 0 1p
 rin nin 0 1g
 vin pin nin 0
@@ -39,7 +41,7 @@ vnext nnext 0 0
 .control
 set wr_singlescale
 set num_threads=1
-tran 0.5u 1400u 0 1u
+tran 0.5u 10250u 0 1u
 let input = i(vin)
 let output = i(vout)
 let next = i(vnext)

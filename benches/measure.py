@@ -122,8 +122,18 @@ def flat(folder):
         say(f"{name}_dev_pct", max_deviation_pct(requested, [row[2] for row in rows], reference))
 
 
+def range_ratio_max(low, high):
+    # largest ratio between the two ranges' gains, either way round
+    if len(low) != len(high) or not low:
+        raise MeasureError("the two ranges have different code counts")
+    if min(low + high) <= 0:
+        raise MeasureError("a gain is not positive")
+    return max(max(a / b, b / a) for a, b in zip(low, high))
+
+
 def span(folder):
     check_operating_points(folder)
+    table = {}
     for name in ("low", "high"):
         rows = read_table(os.path.join(folder, f"span_{name}.dat"), 3)
         codes = [int(row[0]) for row in rows]
@@ -135,6 +145,8 @@ def span(folder):
         say(f"{name}_gain_max", max(gains))
         say(f"{name}_reversals", reversals(gains))
         say(f"{name}_gain_code8", gains[8])
+        table[name] = gains
+    say("range_ratio_max", range_ratio_max(table["low"], table["high"]))
 
 
 def bw(folder):
@@ -175,14 +187,14 @@ FUNCTION_STEPS = [
     ("high range, 50 uA, code 0", 880, 900, 0.9, 1.1),
     ("high range, 10 uA, code 8", 980, 1000, 1.8, 2.2),
     ("high range, 1 uA, code 8", 1030, 1050, 1.8, 2.2),
-    ("low range, 1 uA, code 8", 1130, 1150, 1.8, 2.2),
-    ("low range, 100 nA, code 8", 1350, 1400, 1.8, 2.2),
+    ("low range, 1 uA, code 8", 10030, 10050, 1.8, 2.2),
+    ("low range, 100 nA, code 8", 10200, 10250, 1.8, 2.2),
 ]
 
 # time of the change and end of the settled window that follows it (us)
 RANGE_CHANGES = [
     ("low to high range at 1 uA", 450, 600),
-    ("high to low range at 1 uA", 1050, 1150),
+    ("high to low range at 1 uA", 1050, 10050),
 ]
 RANGE_FLOOR = 0.5
 RANGE_SETTLE_US = 20

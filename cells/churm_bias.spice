@@ -60,16 +60,26 @@ xsp_ibs IBS RANGEB hi_ibs VDD sg13_hv_pmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4
 xsn_ibs IBS RANGE hi_ibs VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 xmh_ibd hi_ibd pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=23.4u pd=23.4u
-xsp_ibd IBD RANGEB hi_ibd VDD sg13_hv_pmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsn_ibd IBD RANGE hi_ibd VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_ibd IBD slow hi_ibd VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 xmh_ibv1 hi_ibv1 pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=23.4u pd=23.4u
-xsp_ibv1 IBV1 RANGEB hi_ibv1 VDD sg13_hv_pmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsn_ibv1 IBV1 RANGE hi_ibv1 VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_ibv1 IBV1 slow hi_ibv1 VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 xmh_ibv2 hi_ibv2 pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=23.4u pd=23.4u
-xsp_ibv2 IBV2 RANGEB hi_ibv2 VDD sg13_hv_pmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsn_ibv2 IBV2 RANGE hi_ibv2 VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_ibv2 IBV2 slow hi_ibv2 VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
+* slow exit from the high range for the DAC and VAR drive currents
+* Leaving the high range, the switch gates of the IBD, IBV1 and IBV2 adders
+* fall from VDD at about 0.7 nA into 2 pF (0.35 V/ms), so the control
+* currents reach their low-range value 3 to 8 ms later. A tenfold step
+* over-sinks the replica node of churm_varctl, whose large matching mirrors
+* lag their currents, and turns both VARs off for about 30 us. A fall over
+* tens of microseconds still moves the tap by 6 %, because the gate and
+* follower charge of both VARs flows into GX while the low-range
+* potentiometer is weak.
+xsu slow RANGEB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsd slow RANGEB ramp VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xsl ramp ngate VSS VSS sg13_hv_nmos w=0.5u l=30u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ 1/150 of xmn1, 0.7 nA at tt
+xcs2 slow VSS cap_cmim w=36u l=36u
 .ends churm_bias
 

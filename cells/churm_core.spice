@@ -38,8 +38,8 @@ xm5 VDD F2 G2 VSS sg13_hv_nmos w=20u l=0.5u ng=4 as=3p ad=3p ps=24u pd=24u
 * potentiometer halves, matched to the diodes in churm_varctl
 * 384 um^2 each for 0.36 mV sigma(VT). W/L 6 keeps R1 parallel R2 at 42 kOhm
 * with 1 uA ICTRL, and more area pulls bw_high at slow_cold toward its limit.
-xr1a G1   VR1 MID1 VSS sg13_hv_nmos w=48u l=8u ng=2 as=14.4p ad=14.4p ps=96.6u pd=96.6u
-xr1b MID1 VR1 GX   VSS sg13_hv_nmos w=48u l=8u ng=2 as=14.4p ad=14.4p ps=96.6u pd=96.6u
-xr2a GX   VR2 MID2 VSS sg13_hv_nmos w=48u l=8u ng=2 as=14.4p ad=14.4p ps=96.6u pd=96.6u
-xr2b MID2 VR2 G2   VSS sg13_hv_nmos w=48u l=8u ng=2 as=14.4p ad=14.4p ps=96.6u pd=96.6u
+xr1a G1   VR1 MID1 VSS sg13_hv_nmos w=96u l=4u ng=4 as=14.4p ad=14.4p ps=104u pd=104u
+xr1b MID1 VR1 GX   VSS sg13_hv_nmos w=96u l=4u ng=4 as=14.4p ad=14.4p ps=104u pd=104u
+xr2a GX   VR2 MID2 VSS sg13_hv_nmos w=96u l=4u ng=4 as=14.4p ad=14.4p ps=104u pd=104u
+xr2b MID2 VR2 G2   VSS sg13_hv_nmos w=96u l=4u ng=4 as=14.4p ad=14.4p ps=104u pd=104u
 .ends

@@ -1,5 +1,5 @@
 * churm_out
-.subckt churm_out VDD VSS RANGE RANGEB D1 ODL ODH IOUT VCASH
+.subckt churm_out VDD VSS RANGE RANGEB IBS D1 ODL ODH IOUT VCASH
 
 * output cascodes, matched to the loop cascodes in churm_core
 xmc3l IOUT D1 ODL VSS sg13_hv_nmos w=40u l=1u ng=2 as=6p ad=6p ps=42u pd=42u
@@ -14,5 +14,10 @@ xmc3h IOUT VCASH ODH VSS sg13_hv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=
 * 0.5 square keeps the off leakage from D1 near 6 pA at ff 125 C
 xmsn D1 RANGE  VCASH VSS sg13_hv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsp D1 RANGEB VCASH VDD sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmsd VCASH RANGEB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmsd VCASH RANGEB nsd VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* Leaving the high range, VCASH falls at a sixteenth of the sink unit current,
+* over about 5 us, so the high segments fade out while the loops move G1 and G2
+* up by n UT ln 45. A step drop took the output to a seventh for 1.5 us.
+xmsl nsd IBS VSS VSS sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 1/16 of the sink diode
 .ends

@@ -7,7 +7,7 @@ xmpg GATE ICTRL VDD VDD sg13_hv_pmos w=20u l=20u ng=2 as=6p ad=6p ps=40.6u pd=40
 xmpk sink ICTRL VDD VDD sg13_hv_pmos w=20u l=20u ng=2 as=6p ad=6p ps=40.6u pd=40.6u $ full copy of xmpc, a quarter-size unit missed xmpg by 0.7 % and the error lands on B
 
 * Gate diode on the replica
-xmn GATE GATE nodeb VSS sg13_hv_nmos w=48u l=8u ng=2 as=14.4p ad=14.4p ps=96.6u pd=96.6u $ exact copy of one VAR half, bulk at VSS for the same body effect
+xmn GATE GATE nodeb VSS sg13_hv_nmos w=96u l=4u ng=4 as=14.4p ad=14.4p ps=104u pd=104u $ exact copy of one VAR half, bulk at VSS for the same body effect
 
 * ICTRL sink at B
 xmnk sink sink VSS VSS sg13_hv_nmos w=240u l=16u ng=6 as=72p ad=72p ps=480.6u pd=480.6u $ copy of xmnb, 1:1 for matching
@@ -35,8 +35,9 @@ xmns nodeb follow VSS VSS sg13_hv_nmos w=160u l=8u ng=2 as=48p ad=48p ps=320.6u 
 * With the VAR off, MID floats on the follower's gate and rides up with its
 * source and well to near VDD at power-up. Connecting the VAR then dumps that
 * charge into GX, G1 and G2 and the output overshoots several times. The
-* detector has the VAR's own VGS, so the switch opens as the VAR turns on.
+* detector sits beside the gate diode with its VGS, so the switch opens as
+* the VAR turns on at any code but 0.
 xmpo hold pref VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ Ib/20 pull-up, 2.5 nA in the low range
-xmdt hold GATE END VSS sg13_hv_nmos w=40u l=2u ng=2 as=6p ad=6p ps=42u pd=42u $ 20 squares, against the 6 of the gate diode, sink the pull-up from code 1 on
-xmsw MID hold END VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ VGS near 0 in use, leaks picoamps against 70 nA in the VAR
+xmdt hold GATE nodeb VSS sg13_hv_nmos w=40u l=2u ng=2 as=6p ad=6p ps=42u pd=42u $ 20 squares sink four times the pull-up at code 1
+xmsw MID hold END VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ gate near MID in use, leaks picoamps against 70 nA in the VAR
 .ends

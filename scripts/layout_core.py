@@ -12,7 +12,7 @@ SIZES = {
     "switch": {"w": "24u", "l": "1u", "ng": 4},
     "m4": {"w": "40u", "l": "0.5u", "ng": 8},
     "m5": {"w": "20u", "l": "0.5u", "ng": 4},
-    "var": {"w": "48u", "l": "8u", "ng": 2},
+    "var": {"w": "96u", "l": "4u", "ng": 4},
 }
 
 # common-centroid order of each segment, dummies at the ends

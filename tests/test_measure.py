@@ -184,13 +184,25 @@ def test_settle_time_counts_from_start():
     assert measure.settle_time(time, value, 50e-6, 0.02) == pytest.approx(49e-6)
 
 
+# range agreement
+
+@pytest.mark.parametrize("low, high", [([1.0, 2.0, 3.0], [1.0, 2.2, 3.0]), ([1.0, 2.2, 3.0], [1.0, 2.0, 3.0])])
+def test_range_ratio_takes_the_worst_code_either_way(low, high):
+    assert measure.range_ratio_max(low, high) == pytest.approx(1.1)
+
+
+def test_range_ratio_of_unequal_tables_fails():
+    with pytest.raises(MeasureError, match="code counts"):
+        measure.range_ratio_max([1.0, 2.0], [1.0])
+
+
 # function sequence
 
 def function_rows(gains, copy=None):
     """A 1 us grid over the whole sequence: 100 nA in, the step gains inside
     their windows and 2 elsewhere, and the load copy given by copy(t)."""
     rows = []
-    for k in range(1401):
+    for k in range(measure.FUNCTION_STEPS[-1][2] + 1):
         gain = 2.0
         for step, value in zip(measure.FUNCTION_STEPS, gains):
             if step[1] <= k <= step[2]:
