@@ -4,7 +4,7 @@ BENCHES := flat span mismatch bw idd function loop startup
 CONFIG := signoff/churm.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test check plots mismatch-cold layout layout-png rules
+.PHONY: all sim test check plots mismatch-cold layout layout-png rules crossings
 
 all:
 	@echo "Churm is hand-written SPICE and needs no build; run make sim or make check."
@@ -38,3 +38,7 @@ layout-png: layout
 # LU.b and wide-metal spacing on the drawn core
 rules: layout
 	python3 scripts/layout_rules.py build/gds/churm_core.gds churm_core
+
+# every bench once at the crossings of the corners, outside CI
+crossings: layout
+	python3 scripts/crossings.py
