@@ -4,7 +4,7 @@ BENCHES := flat span mismatch bw idd function loop startup
 CONFIG := signoff/churm.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test check plots mismatch-cold layout layout-png rules crossings
+.PHONY: all sim test check plots layout layout-png rules crossings
 
 all:
 	@echo "Churm is hand-written SPICE and needs no build; run make sim or make check."
@@ -22,10 +22,6 @@ check: test layout rules
 # curves for the documents, from the last signoff run
 plots:
 	python3 scripts/plot_curves.py
-
-# the mismatch row at -40 C, outside CI
-mismatch-cold:
-	signoff sim $(CONFIG) mismatch --corner slow_cold
 
 # the drawn core, from the kit's PCells
 layout:

@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and
-the fix that the cells or benches now carry. Figures come from the schematic
-with estimated wire loads. Whole-circuit figures come from the bench named in
+Each entry is a failure met while the design was built, with its cause and
+the fix that the cells or benches now carry. Entries up to "Input device above
+its leakage limit" come from the first cut, on the schematic with estimated
+wire loads. Later entries come from the whole circuit with churm_core from its
+extracted layout, unless they say otherwise. Whole-circuit figures come from the bench named in
 the entry, run by ``signoff sim`` or ``signoff run``. Figures of a single
 block come from block decks run by hand outside the project, which are not
 committed.
@@ -124,3 +126,195 @@ The first duplicator used 84/1.9 PMOS devices, 44 squares, against the limit
 of 43 squares that keeps the input device ten times above its off current at
 10 nA on the fast corner at 125 C. The devices are now 80/1.9 (42 squares,
 152 um^2, still above the 150 um^2 that the mismatch budget needs).
+
+Input cascode of the duplicator starved at 10 nA
+------------------------------------------------
+
+At 10 nA on the fast corner at 125 C the 42-square input device had a VSG of
+only 4.5 UT, so its diode-connected cascode was left with 17 mV and the input
+device with 4 UT of VSD against 6.9 UT on the copies. The copy ratio
+I(D1)/IIN read 1.016 (``signoff sim signoff/churm.toml flat --corner
+fast_hot``, probe between the duplicator and the core). The mirror devices are
+now 25/6.2 (4 squares, 155 um^2) and the cascodes 32/0.5 (64 squares). The
+input VSD now sits within 0.5 UT of the copies, and the copy ratio is 1.003 at
+10 nA on fast_hot. The lower square count also lowers the leakage floor.
+
+Loop cascodes in triode at the fast, hot corner
+-----------------------------------------------
+
+With the fixed high cascode bias (a 0.017-square diode, about 1.0 V at ff and
+125 C), D1 at 1 uA in the high range sat 2 mV above M1H's drain, while M3H's
+drain sat 205 mV higher, and the core ratio read 1.06 at code 8. The diode
+bias does not fall with temperature as fast as D1 does. Every core cascode
+gate now sits at D1 (the low ones always, the high ones through a
+transmission gate in the high range), so each cascode source lands one
+cascode VGS below D1 at any corner and current. The drain gap V(ODH) - V(M1H
+drain) at 1 uA is now -14 mV at fast_hot, and V(ODL) - V(M1L drain) at 10 nA
+is -9 mV. The IBC output of churm_bias and both cascode bias diodes were
+removed, which saved 0.15 uA in the low range. At code 15 and 50 uA on
+fast_hot the output carries 175 uA and ODH falls to 86 mV (2.5 UT), so M3H
+leaves saturation there and the gain reads 3.17 against 3.62 at 1 uA. That
+point lies outside the gain range of 1.6 to 2.8 and outside every row, and it
+is left as it is.
+
+Output overshoot at power-up
+----------------------------
+
+At slow_cold the output rose to 3.8 times its settled value about 60 us after
+a 10 us VDD ramp (start-up bench, case fast). While a VAR is off, its middle
+node only sees the follower gate in churm_varctl, and that 800 um^2 gate rode
+up with the follower's source and well to 2.6 V. When the VAR gates rose,
+that charge went into GX, G1 and G2. Each VAR middle node is now held at its
+G end by a switch while its gate is below the VAR threshold. The detector has
+the gate diode's own VGS, so the switch opens as the VAR turns on. The peak is
+now 1.04 of the settled value or less in the three ramp cases at every
+corner.
+
+The first detector was a 1-square device against its 2.5 nA pull-up. At codes
+1 to 6 it could not pull the hold node down, the switch shorted half of VAR2,
+and the span bench counted three reversals at fast_hot. The detector is now
+20 squares and sits on the replica node B beside the gate diode.
+
+The brown-out cases still peak at up to 3.9 times the settled output at
+100 nA. The input pin sits one VSG below VDD, so a dip of VDD pulls it down,
+and on the return the source's 1 pF and the pin's own capacitance recharge
+through the input diode. The pin current itself peaks at about three times
+100 nA, and the mirror copies it. No circuit in Churm can tell that current
+from signal, so the peak is recorded and not repaired.
+
+Idle current read from a transient operating point
+--------------------------------------------------
+
+The idd bench's operating point in the low range failed, and ngspice fell back
+to a transient one. With the 1 TOhm shunt of the DC benches the operating point
+now converges, the bench fails on a fallback (``benches/measure.py idd``), and
+the idle current from the end of the transient is unchanged (3.48 uA at tt).
+The bench also prints the gain at the end of each transient.
+
+Start-up bench stopped on a time step
+-------------------------------------
+
+After the hold switches were added, the case with VDDD arriving late stopped at
+slow_cold with "timestep too small" at the range pin at 7.9 us, during the
+VDD ramp. The case now runs with a 0.5 us largest step. This is a numerical
+failure of the simulator and not of the circuit.
+
+Tie ring too far from the middle of the high array
+--------------------------------------------------
+
+The project's rules script found LU.b broken on the first drawn core: the
+high segment's 43 um fingers placed the middle of every N+ strip 23.1 um from
+the tie ring. The kit's deck did not flag it, because every strip touches the
+grown tie region near its ends. The high units now have 16 fingers of 21.4 um,
+the range switches 4 and the followers 8 and 4, and the largest distance of
+N+ from a tie is under 20 um.
+
+Gain sigma close to its limit
+-----------------------------
+
+After the repairs above, the 30-sample gain sigma at 100 nA and slow_cold read
+between 2.3% and 3.0%, depending on the netlist, because every change of the
+device list changes the mismatch draws. Runs with the mismatch of all but one
+block turned off (``mm_ok=0``) give about 1.9% for churm_varctl, 1.3% for the
+duplicator, 1.2% for the core and 0.7% for the DAC, or 2.7% in quadrature.
+In churm_varctl the ICTRL copies (1.0%), the follower-current sink (1.1%) and
+the gate diode (0.8%) lead. Doubling the follower-current sink halved bw_high
+at slow_cold (292 kHz, limit 500 kHz), because the replica loop then lags the
+middle node, so it was put back. The margin could not be widened without
+giving up the bandwidth. The row holds at 2.32% worst in the CI run.
+
+The two ranges follow different gain laws
+-----------------------------------------
+
+At 1 uA and tt, code 12 gave 2.96 in the low range and 2.65 in the high range
+(largest ratio 1.117 over the codes). The VAR halves and their gate diode
+(48/8) left weak inversion at the high range's tenfold control current. They
+are now 96/4 at the same area, which keeps them four times deeper in weak
+inversion and raised bw_high at slow_cold from 582 to 782 kHz. The largest
+ratio is now 1.09 at tt and 1.11 at slow_cold (span bench,
+``range_ratio_max``). What remains comes from the core in the low range: at
+1 uA M2L nears moderate inversion and the gain drifts from 4^a toward
+(1 + a)^2, so the low range gives a = 0.795 at code 12 against 0.737 in the
+high range. More squares in M2L would move 1 uA back into weak inversion, but
+they lower G1 at 10 nA on fast_hot, where the VAR replica (below) already
+costs 4% of flatness. You should take the gain against code of each range from
+its own curve in the datasheet.
+
+Flatness at 10 nA on fast_hot
+-----------------------------
+
+At 10 nA in the low range on fast_hot the gain reads 3.9 to 4.2% below its
+100 nA value. G1 sits at 84 mV there, so the middle-node replica of VAR1
+drives node B to about 0.1 V, where its two NMOS sinks leave saturation. VAR1
+then conducts 11% less than VAR2 at equal control current, and the tap reads
+0.472 at code 8. The high cascodes' off leakage (0.26 nA in each loop against
+0.37 nA into the output) adds -0.8%. flat_low holds with 30% margin, so this
+is recorded and not repaired.
+
+Squares of the low segment
+--------------------------
+
+The low segment's square count sets both ends of flat_low. M2L has 11 squares
+(56/5), so at 1 uA it nears moderate inversion and the code-8 gain at tt sits
+3% above its 100 nA value (2.065 against 2.002). At 10 nA on fast_hot the
+same devices put G1 at 84 mV, where the VAR replica and the high cascodes'
+off leakage pull the gain 4% below it. Halving the squares would lift G1 by
+n UT ln 2 (32 mV at 125 C) and ease the bottom end, but it would push 1 uA
+further into moderate inversion and raise the top end by about as much.
+Doubling them does the reverse. With 11 squares the two ends are 2.8% and
+4.2% away (tt and fast_hot), inside the 6% of the row, so the count was kept.
+
+Range change from the low to the high range
+-------------------------------------------
+
+The 16 pF range capacitors floated near VSS in the low range, so closing the
+range switch pulled D1 and D2 to about 0.4 V and the output fell to zero for
+8 to 26 us. Each plate is now held at its D node by a 50 nA unity-gain buffer
+through a hold switch, which opens before the range switch closes. A plain
+buffer charged its plate at 2 mV/us and was still 0.5 V short at 450 us after
+power-up at slow_cold, so its output side is eight times its input side. A
+fast opening of the 100 um range switches kicked D by 16 mV, so their gate now
+falls at half of IBS. The output now stays above 0.67 of its settled value at
+every corner and is within 0.02% of it 20 us later (function bench). The held
+plates also stop the 2.7 nA leak from D into an empty plate at power-up on
+fast_hot.
+
+High-to-low range change
+------------------------
+
+Going back to the low range, the output fell to a hundredth of its settled
+value and was still 79 to 99% off 20 us later, at every corner (first
+attempt: the plates held, the rest as in the first cut). Probes showed two
+paths. First, the tenfold step of the control currents leaves the large
+matching mirrors of churm_varctl (3840 and 1280 um^2 gates) at their old
+level for tens of microseconds, so they over-sink the replica node B, VR
+falls by 0.6 V and both VARs turn off. Second, when VCASH drops in
+nanoseconds, M3H leaves at once while the loops need microseconds to move G1
+and G2 up by n UT ln 45 through the low segment, whose gm is a 45th of the
+whole.
+
+The second attempt sequenced the change with a timer and kicked the mirror
+gates through small capacitors by the range signal. It held at slow_cold (dip
+0.56, within 0.5% after 20 us) but the kick is a fixed swing while the step
+that each node needs grows with temperature, so tt (dip 0.51, 3.8% off after
+20 us) and fast_hot (dip 0.19) failed.
+
+The third attempt lets the DAC and VAR drive currents leave the high range
+slowly: the adders' switch gate falls at 0.7 nA into 2 pF, and the currents
+reach their low value 3 to 8 ms later. Faster ramps were tried first. A 30 nA
+ramp still dropped the output to 0.42, and a 3.3 nA ramp moved the tap by 6%,
+because the gate and follower charge of both VARs flows into GX while the
+low-range potentiometer is weak. VCASH now falls at a sixteenth of the sink
+unit current, over about 5 us at tt. The dip during the fade is set by how
+fast the loops can hand the current to the low segment, and it moved with the
+fade rate: a 32nd gave 0.67 at tt but the fade came 25 us late at slow_cold;
+a 24th failed slow_cold and fast_hot. With a 16th the output stays within
+0.3% of its settled value 20 us after the change at every corner, but dips to
+0.45 (tt) and 0.47 (slow_cold) of it for about a microsecond in the CI run
+(floor 0.5), and to 0.54 at fast_hot. The row function_corners is therefore
+listed in the pending list with these figures. A repair that holds at every
+corner needs the VARs scaled by switched segments instead of by their control
+current, so that the range change does not move the replica at all, and the
+high segments faded under the control of the loops instead of by a fixed
+ramp. Note also that the low range draws the high range's DAC and VAR drive
+current for up to 8 ms after the change.

@@ -5,9 +5,12 @@ The plan was reviewed before design work by reviewers who had no part in it
 and who got only the requirements and the plan. They worked concrete cases by
 hand (EKV, small-signal loop models, the kit's model parameters) and ran no
 simulation. The table keeps each finding, the fix that the design carries, and
-the run that now covers it. Results are from the schematic with estimated wire
-loads, by ``signoff run signoff/churm.toml`` unless the entry names a
-``signoff sim`` run, and give the worst corner.
+the run that now covers it. The first cut was reviewed in the same way, with
+its netlists and waveforms and a set of cases run at eight corners, and its
+findings are R8 to R14. Results are from ``signoff run signoff/churm.toml``
+(the whole circuit with churm_core from its extracted layout, the other cells
+from their schematic with estimated wire loads) unless the entry names a
+``signoff sim`` run, and give the worst of the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +30,8 @@ loads, by ``signoff run signoff/churm.toml`` unless the entry names a
        node through a PMOS follower and matched PMOS diode replica
        (``churm_varctl``). The DAC splits 16 units, so code 8 gives a = 0.5 in
        both ranges.
-     - ``function_tt``: 2.012 at tt. The span bench prints the code-8 gain at
-       1 uA as 2.068 (low range) and 1.995 (high range) at tt.
+     - ``function_tt``: 2.009 at tt. The span bench prints the code-8 gain at
+       1 uA as 2.065 (low range) and 1.993 (high range) at tt.
    * - R2
      - M1 and M3 drain voltages drift apart with current. A fixed-bias output
        cascode lets the gap move 160 mV per decade, 2.3 to 3.4% of gain in the
@@ -36,18 +39,16 @@ loads, by ``signoff run signoff/churm.toml`` unless the entry names a
      - serious
      - M1 and M2 are cascoded inside their loops by devices matched to M3's
        output cascodes, on the same biases.
-     - ``flat_high``: 2.69% worst (fast_hot). The flat bench prints the drain
-       gap at 1, 10 and 50 uA as -12, -29 and -65 mV at tt. At fast_hot and
-       1 uA the gap is +205 mV, because the follower leaves the M1H cascode
-       near triode there.
+     - ``flat_high``: 1.51% worst (slow_cold). The flat bench prints the
+       drain gap at the bottom of each range, -14 mV at worst (see R14).
    * - R3
      - A single long unit for both segments puts 40 pF on G1 (phase margin
        about 8 deg).
      - serious
      - The high segment uses its own 0.7 um unit and each segment is its own
        array. Gate capacitances come from the device areas in the schematic.
-     - ``loop_stability``: 51.9 deg worst (slow_cold, high range), over codes
-       0, 8 and 15.
+     - ``loop_stability``: 55.9 deg worst (slow_cold), over codes 0, 8 and
+       15, with gate capacitances from the extracted core.
    * - R4
      - The mismatch budget was closed at 27 C only. At -40 C the weak-inversion
        terms grow by 1.29.
@@ -55,8 +56,8 @@ loads, by ``signoff run signoff/churm.toml`` unless the entry names a
      - Budget closed at -40 C with M2L at 280 um^2 and 152 um^2 PMOS copies.
        The VAR halves and their gate drive were enlarged after the first
        run (see the design notes).
-     - ``mismatch_sigma``: 1.92% at tt (30 samples). At slow_cold 2.44% in
-       ``make mismatch-cold`` (30 samples), outside CI.
+     - ``mismatch_sigma``: 2.32% worst (slow_cold, 30 samples), now run at
+       every corner. See the design notes on its margin.
    * - R5
      - Follower sinks starve at slow_cold and at the end codes, down to 35 to
        48 deg.
@@ -64,35 +65,108 @@ loads, by ``signoff run signoff/churm.toml`` unless the entry names a
      - Sinks sized from a PTAT bias with margin (1.4 and 0.4 uA at tt in the
        low range, ten times that in the high range). The loop bench runs codes
        0, 8 and 15.
-     - ``loop_stability``: 51.9 deg worst over all twelve cases and corners.
+     - ``loop_stability``: 55.9 deg worst over all twelve cases and corners.
    * - R6
      - Output compliance planned for 140 uA at code 15 where 200 uA flows.
      - moderate
      - The high cascode bias sits 0.15 V above the VGS of M3H's cascode at
        200 uA at tt.
-     - ``span_high_max``: 3.49 at slow_cold. ``function_corners``: code 15 at
-       50 uA in the window at every corner.
+     - ``span_high_max``: 3.59 at slow_cold. The function sequence holds code
+       15 at 50 uA in its window at every corner. The high cascode bias is now
+       D1 (R14).
    * - R7
      - The start-up bench could pass a wrong final state, and VDDD may arrive
        after VDD.
      - moderate
      - ``startup_state`` tightened to 1.9 to 2.1. The level shifters hold code
        8 and the low range while VDDD is absent.
-     - ``startup_settle``: 109 us worst (slow_cold). ``startup_state``: 1.99 to
-       2.01 over the three cases.
+     - ``startup_settle``: 103 us worst (fast_hot) over nine cases.
+       ``startup_state``: 2.009 to 2.017.
+   * - R8
+     - A range change drops the output. At 1 uA, RANGE 0 to 1, IOUT falls to
+       zero for 8 to 26 us, because the 16 pF plates float near VSS. RANGE 1
+       to 0 leaves it more than 20% off for about 19 us. The floating plates
+       also leak from D at power-up on fast_hot.
+     - serious
+     - Each plate is held at its D node by a buffer through a switch that
+       opens before the range switch closes (``churm_sink``). Leaving the high
+       range, VCASH fades over about 5 us and the DAC and VAR drive currents
+       fall over milliseconds (``churm_out``, ``churm_bias``).
+     - ``function_corners``: the sequence changes range both ways at 1 uA and
+       judges each change. 0 to 1: lowest 0.67 of the settled output, 0.02%
+       off after 20 us. 1 to 0: 0.3% off after 20 us, but the output dips to
+       0.45 (tt) and 0.47 (slow_cold) of its settled value, below the floor of
+       0.5, so the row is pending (design notes, three attempts).
+   * - R9
+     - Start-up overshoot: at slow_cold IOUT peaks at 3.6 times its settled
+       value.
+     - moderate
+     - The cause was the VAR middle nodes floating to near VDD while the VARs
+       are off. Each is now held at its G end until its VAR conducts
+       (``churm_varctl``).
+     - ``startup``: peak_ratio 1.04 or less in the three ramp cases at every
+       corner. The brown-out cases peak at up to 3.9, because the input pin
+       follows VDD and its capacitance recharges through the input diode
+       (design notes).
+   * - R10
+     - The idle current was read from a state that nothing checks, after a
+       transient operating point.
+     - moderate
+     - The idd bench takes the 1 TOhm shunt of the DC benches and converges.
+       ``benches/measure.py idd`` fails on a fallback.
+     - ``idd_low``: 3.58 uA, ``idd_high``: 35.7 uA (tt), with the gain at the
+       end of each transient 2.002 and 1.993.
+   * - R11
+     - The two ranges follow different gain laws: 1.40 and 1.50 at code 4,
+       2.88 and 2.66 at code 12 (1 uA, tt).
+     - moderate
+     - The VAR halves and gate diode are 96/4 at the same area, four times
+       deeper in weak inversion. The rest comes from the low segment's
+       inversion level at 1 uA, recorded in the design notes for the datasheet.
+     - ``span``: range_ratio_max 1.09 (tt) to 1.11 (slow_cold), against the aim
+       of 1.03. Not met.
+   * - R12
+     - Brown-out was never simulated.
+     - moderate
+     - The start-up bench dips VDD to 0, 1.0 and 1.8 V for 10 us and 1 ms and
+       ramps back in 10 us.
+     - ``startup_settle``: 60 us worst over the six brown-out cases
+       (slow_cold). ``startup_state``: in its window in every case.
+   * - R13
+     - The duplicator's input cascode is starved at 10 nA on fast_hot, and the
+       copy ratio reads 1.016.
+     - moderate
+     - The mirror devices are 4 squares at 155 um^2, so the input VSG rises
+       and the input VSD stays within 0.5 UT of the copies.
+     - ``flat``: copy ratio 1.0027, 1.0004 and 1.0001 at 10 nA, 100 nA and
+       50 uA (fast_hot, the worst).
+   * - R14
+     - The loop cascodes leave saturation at fast_hot, and the core ratio at
+       code 0 reads 1.043.
+     - moderate
+     - Every core cascode gate sits at D1, the high ones in the high range
+       only, so each loop cascode keeps one cascode VGS of drain voltage.
+     - ``flat``: drain gap -14.3 mV at 1 uA (high range) and -9.4 mV at 10 nA
+       (low range), worst corners. ``flat_high``: 0.89% at fast_hot.
 
 Changes from the plan
 ---------------------
 
-Two changes were made while the first cut was built. They have not been
-through an independent review.
+Two changes were made while the first cut was built, and three more with the
+repairs above. None has been through an independent review.
 
 - ``churm_dup`` has one segment. Its cascodes take their gate from the input
   pin (a self-biased cascode, 16 times the squares of the mirror device), so
   the copies stay saturated over the whole 10 nA to 50 uA span without a bias,
-  and a single 42-square, 152 um^2 device meets both the leakage rule and the
-  mismatch budget. A switched high segment would add its switch leakage at
+  and a single device meets both the leakage rule and the mismatch budget
+  (now 4 squares at 155 um^2, R13). A switched high segment would add its switch leakage at
   10 nA and gain nothing at 50 uA.
 - The common cascode bias is split into VCASL for the low segments and VCASH
   for the high ones. With one bias, the low-segment cascodes in the high range
   carry 2% of the current and their sources would sit above D1.
+- Every cascode of the core takes its gate from D1 (R14), so the bias
+  diodes of VCASL and VCASH and the IBC output of ``churm_bias`` are gone.
+- The range change is sequenced: the plates are held, VCASH fades, and the
+  DAC and VAR drive currents leave the high range over milliseconds (R8).
+- Each VAR middle node has a hold switch to its G end while the VAR is off
+  (R9).

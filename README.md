@@ -61,62 +61,91 @@ While VDDD is absent the level shifters hold code 8 and the low range.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/churm.toml` (the run that
-`make check` starts) on the schematic with junction areas and estimated wire
-loads. No layout is drawn yet, so none comes from an extracted netlist. The
-worst value over the three corners is given (tt 3.3 V 27 C, slow_cold ss
-2.7 V -40 C, fast_hot ff 3.6 V 125 C). The bench decks are in `benches/`.
+Every figure below comes from `signoff run signoff/churm.toml`, the run that
+`make check` starts and CI repeats. In that run churm_core is simulated from
+its extracted layout (capacitance only), and the other cells from their
+schematic with junction areas and estimated wire loads, so the view of each
+figure is "extracted core". The worst value over the three corners is given
+(tt 3.3 V 27 C, slow_cold ss 2.7 V -40 C, fast_hot ff 3.6 V 125 C). The bench
+decks are in `benches/`.
 
-| row | limit | worst | corner |
-|---|---|---|---|
-| flat_low: gain deviation from its 100 nA value, 10 nA to 1 uA, code 8 | at most 6% | 3.51% | slow_cold |
-| flat_high: gain deviation from its 10 uA value, 1 uA to 50 uA, code 8 | at most 6% | 2.69% | fast_hot |
-| span_low_min / span_high_min: lowest gain over the codes at 1 uA | at most 1.7 | 1.009 / 1.043 | fast_hot |
-| span_low_max / span_high_max: highest gain over the codes at 1 uA | at least 2.6 | 3.732 / 3.493 | slow_cold |
-| span_low_monotonic / span_high_monotonic: reversals in code | 0 | 0 / 0 | all |
-| mismatch_sigma: gain sigma/mean, 100 nA, code 8, 30 samples | at most 3% | 1.92% | tt |
-| bw_low: -3 dB bandwidth at 10 nA | at least 5 kHz | 5.49 kHz | fast_hot |
-| bw_high: -3 dB bandwidth at 10 uA | at least 500 kHz | 630 kHz | slow_cold |
-| idd_low: supply less input at 10 nA, low range | at most 4 uA | 3.63 uA | tt |
-| idd_high: supply less input at 1 uA, high range | at most 80 uA | 36.2 uA | tt |
-| function_tt: settled gain, 100 nA, code 8, whole-circuit transient | 1.9 to 2.1 | 2.012 | tt |
-| function_corners: steps outside their windows or not settled | 0 | 0 | all |
-| loop_stability: phase margin of both diode loops, codes 0, 8 and 15 | at least 45 deg | 51.9 deg | slow_cold |
-| startup_settle: settling after the last supply at 90%, three cases | at most 200 us | 109 us | slow_cold |
-| startup_state: gain at the end of each start-up case | 1.9 to 2.1 | 1.994 to 2.015 | all |
-| flat_deep (stretch): gain deviation, 1 nA to 1 uA, up to 85 C | at most 8% | 3.51% | slow_cold, -40 C |
+| row | limit | worst | corner | view |
+|---|---|---|---|---|
+| flat_low: gain deviation from its 100 nA value, 10 nA to 1 uA, code 8 | at most 6% | 4.24% | fast_hot | extracted core |
+| flat_high: gain deviation from its 10 uA value, 1 uA to 50 uA, code 8 | at most 6% | 1.51% | slow_cold | extracted core |
+| span_low_min / span_high_min: lowest gain over the codes at 1 uA | at most 1.7 | 1.019 / 1.011 | fast_hot | extracted core |
+| span_low_max / span_high_max: highest gain over the codes at 1 uA | at least 2.6 | 3.755 / 3.586 | tt / slow_cold | extracted core |
+| span_low_monotonic / span_high_monotonic: reversals in code | 0 | 0 / 0 | all | extracted core |
+| mismatch_sigma: gain sigma/mean, 100 nA, code 8, 30 samples | at most 3% | 2.32% | slow_cold | extracted core |
+| bw_low: -3 dB bandwidth at 10 nA | at least 5 kHz | 7.25 kHz | fast_hot | extracted core |
+| bw_high: -3 dB bandwidth at 10 uA | at least 500 kHz | 782 kHz | slow_cold | extracted core |
+| idd_low: supply less input at 10 nA, low range | at most 4 uA | 3.58 uA | tt | extracted core |
+| idd_high: supply less input at 1 uA, high range | at most 80 uA | 35.7 uA | tt | extracted core |
+| function_tt: settled gain, 100 nA, code 8, whole-circuit transient | 1.9 to 2.1 | 2.009 | tt | extracted core |
+| function_corners: steps outside their windows, unsettled, or range changes that dip or settle late | 0 | 1 (pending) | tt, slow_cold | extracted core |
+| loop_stability: phase margin of both diode loops, codes 0, 8 and 15 | at least 45 deg | 55.9 deg | slow_cold | extracted core |
+| startup_settle: settling after the last supply at 90%, nine cases | at most 200 us | 103 us | fast_hot | extracted core |
+| startup_state: gain at the end of each start-up case | 1.9 to 2.1 | 2.009 to 2.017 | all | extracted core |
+| flat_deep (stretch): gain deviation, 1 nA to 1 uA, up to 85 C | at most 8% | 3.60% | slow_cold, -40 C | extracted core |
+| core_gain_mid: settled gain of the drawn core, 100 nA, code 8 (`signoff run signoff/churm_core.toml`) | 1.9 to 2.1 | 2.008 to 2.017 | fast_hot | extracted core |
 
-The mismatch row is run at tt in CI. `make mismatch-cold` runs it at
-slow_cold, where it gave 2.44% over 30 samples. The main curves are in
-`doc/gain_vs_current.png` and `doc/gain_vs_code.png`, drawn by
-`make plots` (`scripts/plot_curves.py`) from the data of the last run.
+function_corners misses at tt and slow_cold: after the change from the high to
+the low range at 1 uA the output dips to 0.45 and 0.47 of its settled value for
+about a microsecond (floor 0.5), although it is within 0.3% of it 20 us later.
+It stands in the pending list, and `doc/design_notes.rst` keeps the three
+attempts to mend it. The benches print more figures that no row judges, for
+example the copy ratio and drain gaps (flat), the largest ratio between the
+ranges' gains (span, 1.11 at slow_cold), the range-change dips (function) and
+the start-up peak ratio (startup).
+
+The drawn core (`make layout`, `scripts/layout_core.py`) is 263 x 117 um. It
+is signed off alone by `signoff run signoff/churm_core.toml`: the kit's
+KLayout DRC, LVS with Magic and netgen, and the core_gain_mid row on its
+extraction. `make rules` measures LU.b and the wide-metal spacing rules on it
+with the project's own script (`scripts/layout_rules.py`).
+
+![drawn core](doc/layout_core.png)
+
+The main curves are in `doc/gain_vs_current.png` and `doc/gain_vs_code.png`,
+drawn by `make plots` (`scripts/plot_curves.py`) from the data of the last
+`signoff run signoff/churm.toml`.
 
 ![gain against input current](doc/gain_vs_current.png)
 
 ![gain against code](doc/gain_vs_code.png)
 
+Each bench was also run once at the crossings of the corners (`make
+crossings`). The results, misses included, are in `doc/crossings.rst`.
+
 Open items are listed in `signoff/pending`, which CI prints. The real-number
-model, the control register and its flow, and the drawn core are not built
+model, the control register and its flow, and two planted faults are not built
 yet.
 
 ## Sign-off
 
-The project needs the `signoff` tool, with ngspice 45 and the IHP SG13G2 PDK
-in `$PDK_ROOT`. `signoff run signoff/churm.toml` judges every row of the
-specification at every corner and prints a verdict as its last line. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-pending list.
+The project needs the `signoff` tool, with ngspice 45, KLayout, Magic, netgen
+and the IHP SG13G2 PDK in `$PDK_ROOT`. Two configurations sign Churm off:
+`signoff/churm.toml` (kind models) judges every row of the specification on
+the whole circuit at every corner, and `signoff/churm_core.toml` (kind analog)
+judges the drawn core alone with DRC, LVS and its own row. Each prints a
+verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failure is on the pending list.
 
 ## Use
 
 | command | what it does |
 |---|---|
+| `make check` | the test command: the project's own tests, the drawn core, the rules script, then `signoff run` on both configurations |
 | `make sim` | runs every bench on the whole circuit at the typical corner and prints the rows |
-| `make check` | the test command: the project's own tests, then `signoff run signoff/churm.toml` whole |
+| `make layout` | draws churm_core into `build/gds/churm_core.gds` from the kit's PCells |
+| `make layout-png` | redraws `doc/layout_core.png` from the GDS |
+| `make rules` | measures LU.b and the wide-metal spacing on the drawn core |
+| `make plots` | redraws the gain curves from the last `signoff run signoff/churm.toml` |
+| `make crossings` | runs every bench once at the crossings of the corners and writes `doc/crossings.rst` |
 
 `.ci/run` installs what the checks use (make from Debian, pytest from PyPI),
-checks for ngspice, signoff and the PDK, prints the pending list and calls
-`make check`. A whole CI run took about 2.5 minutes on 8 cores (measured on a clean clone with `bash .ci/run`).
+checks for ngspice, KLayout, Magic, netgen, signoff and the PDK, prints the
+pending list and calls `make check`. CI_TIME_PLACEHOLDER
 
 ## Documents
 
