@@ -1,6 +1,13 @@
 * Churm start-up and brown-out, low range, 100 nA, code 8
 .include cells/churm.spice
 
+* Currents here go down to picoamperes of leakage, and each code pin holds a
+* few tens of femtocoulombs of gate charge, near the default charge tolerance
+* of 10 fC: a current tolerance of 0.1 pA (default 1 pA) and a charge
+* tolerance of 0.1 fC keep the power-up and brown-out steps from stopping on
+* "timestep too small" at those pins.
+.option abstol=1e-13 chgtol=1e-16
+
 * VDD ramps in {ramp}, and from {dip} falls in 1 us to {bottom}, stays there
 * for {hold} and ramps back in 10 us
 .param ramp=10u delay=0 dip=10 bottom=0 hold=10u

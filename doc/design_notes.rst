@@ -199,6 +199,42 @@ slow_cold with "timestep too small" at the range pin at 7.9 us, during the
 VDD ramp. The case now runs with a 0.5 us largest step. This is a numerical
 failure of the simulator and not of the circuit.
 
+The crossings run (``make crossings``) met the same stop in other cases: at
+ff, 3.6 V, -40 C the 1 ms ramp stopped at 170 us at the pin CODE2 and the
+three brown-out cases with a 1 ms hold at 2.2 us at the pin RANGE, and at ss,
+2.7 V, -40 C with fast passives one case stopped at 271 us. A smaller largest
+step, ``method=trap``, ``vntol=1e-7``, ``chgtol=1e-16`` or ``abstol=1e-13`` each
+let the failing case run through (one case, ff, -40 C, read from the run
+logs). The start-up bench now sets ``abstol=1e-13``: its currents go down to
+leakage in picoamperes, below the default tolerance of 1 pA. All nine cases
+then run at both crossings and at the three locked corners, with the same
+figures where they ran before (for example 103 us and 2.017 at fast_hot). The
+crossing of fast transistors with -40 C is kept as the rows
+startup_settle_fast_cold and startup_state_fast_cold (fast_hot at -40 C);
+the one with fast passives at ss and -40 C is no locked corner with another
+temperature or supply, so it is held by the crossings run alone and stands in
+the pending list.
+
+The next crossings run carried the fast-cold rows to the other crossings as
+well, each at -40 C. With fast transistors, 3.6 V and rppd and MIM at wcs, the
+brown-out to 0 V with a 1 ms hold stopped at 1307 us, 6 us into the return of
+VDD, at the pin CODE3. Steps of at most 0.5 us in the 1 ms brown-out runs let
+it through, and the whole bench then ran at nine corners; but the run after
+that stopped three cases at 1.4 us into the first ramp at the pin CODE0 with
+fast transistors, 2.7 V and -40 C. Of the mends tried there (the 0.5 us
+steps, 0.3 or 1 pF on each pin, the pins driven without their 1 kOhm), only a
+tighter charge tolerance (``chgtol=1e-16``, 0.1 fC against the default 10 fC)
+let every case run there, and with it every case ran at
+all ten corners tried (the three locked ones, the five crossings, and these
+two): each code pin holds a few tens of femtocoulombs of gate charge, so with
+the default tolerance the error estimate of those nodes allowed steps that the
+level shifters' switching could not follow. The bench now sets
+``abstol=1e-13 chgtol=1e-16`` and keeps its 1 us steps. The ten corners were
+run from copies of the deck that signoff wrote, with the corner lines changed;
+every figure was met, the largest settling time and the end gain being
+102.4 us and 2.018 at ff, 3.6 V, -40 C with wcs passives, 101.4 us and 2.013
+at ff, 2.7 V, -40 C, and 102.7 us and 2.013 at tt.
+
 Tie ring too far from the middle of the high array
 --------------------------------------------------
 

@@ -26,9 +26,11 @@ def run_bench(bench):
         result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
                                 capture_output=True, text=True)
         rows = [line[4:] for line in result.stdout.splitlines() if line.startswith("row ")]
-        if result.returncode != 0 or not rows:
-            tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
-            rows = [f"did not run (exit {result.returncode}): {tail[0]}"]
+        if not rows:
+            # no row line: keep the last line that says why, not signoff's closing summary
+            said = [line for line in (result.stdout + result.stderr).strip().splitlines()
+                    if line.strip() and not line.startswith("Not a sign-off")]
+            rows = [f"did not run (exit {result.returncode}): {said[-1] if said else 'no output'}"]
         results.append((corner, rows))
     return bench, results
 
@@ -55,6 +57,16 @@ def main():
         "``crossings/churm_crossings.toml``), which runs",
         "``signoff sim crossings/churm_crossings.toml BENCH --corner CROSSING`` and",
         "copies the row lines that signoff prints. Misses are kept as printed.",
+        "signoff labels every row \"on the schematic\"; churm_core in these runs is",
+        "its extracted layout, the other blocks are schematics.",
+        "",
+        "The specification gives the supply current at the typical corner only, so",
+        "the idd rows at these crossings are printed against the typical limits for",
+        "information; a miss there is no miss of the specification.",
+        "",
+        "A row with its own temperature or supply (the fast-cold start-up pair) runs",
+        "at each crossing with that setting, so its lines name the crossing and the",
+        "setting, for example ``ff_hot_low temp=-40``.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -64,16 +76,25 @@ def main():
         "     - Crossing",
         "     - Rows as printed",
     ]
-    misses = 0
+    misses = typical_only = 0
     for bench in BENCHES:
         for corner, rows in results[bench]:
-            misses += sum(1 for row in rows if "missed" in row or "did not run" in row or "not measured" in row)
+            unrun = sum(1 for row in rows if "did not run" in row or "not measured" in row)
+            missed = sum(1 for row in rows if "missed" in row)
+            # an idd row that ran and read above the typical limit is information;
+            # one that did not run is a miss like any other
+            if bench == "idd":
+                typical_only += missed
+                misses += unrun
+            else:
+                misses += missed + unrun
             lines += [f"   * - {bench}", f"     - {names[corner]}", f"     - {cell(rows[0])}"]
             lines += [f"\n       {cell(row)}" for row in rows[1:]]
-    lines += ["", f"Rows missed or not run: {misses}.", ""]
+    lines += ["", f"Rows missed or not run: {misses}, and {typical_only} idd rows above the typical",
+              "limits, which the specification does not set at these crossings.", ""]
     with open(OUT, "w") as handle:
         handle.write("\n".join(lines))
-    print(f"wrote {OUT}, {misses} rows missed or not run")
+    print(f"wrote {OUT}, {misses} rows missed or not run, {typical_only} idd rows above the typical limits")
     return 0
 
 

@@ -86,14 +86,16 @@ decks are in `benches/`.
 | loop_stability: phase margin of both diode loops, codes 0, 8 and 15 | at least 45 deg | 55.9 deg | slow_cold | extracted core |
 | startup_settle: settling after the last supply at 90%, nine cases | at most 200 us | 103 us | fast_hot | extracted core |
 | startup_state: gain at the end of each start-up case | 1.9 to 2.1 | 2.009 to 2.017 | all | extracted core |
+| startup_settle_fast_cold: startup_settle at ff, 3.6 V, -40 C, a crossing kept as a row | at most 200 us | 101.1 us | fast_hot at -40 C | extracted core |
+| startup_state_fast_cold: startup_state at ff, 3.6 V, -40 C | 1.9 to 2.1 | 2.018 | fast_hot at -40 C | extracted core |
 | flat_deep (stretch): gain deviation, 1 nA to 1 uA, up to 85 C | at most 8% | 3.60% | slow_cold, -40 C | extracted core |
 | core_gain_mid: settled gain of the drawn core, 100 nA, code 8 (`signoff run signoff/churm_core.toml`) | 1.9 to 2.1 | 2.008 to 2.017 | fast_hot | extracted core |
 
 function_corners misses at tt and slow_cold: after the change from the high to
 the low range at 1 uA the output dips to 0.45 and 0.47 of its settled value for
 about a microsecond (floor 0.5), although it is within 0.3% of it 20 us later.
-It stands in the pending list, and `doc/design_notes.rst` keeps the three
-attempts to mend it. The benches print more figures that no row judges, for
+It stands in the pending list, and the design notes, section High-to-low
+range change, keep the three attempts to mend it. The benches print more figures that no row judges, for
 example the copy ratio and drain gaps (flat), the largest ratio between the
 ranges' gains (span, 1.11 at slow_cold), the range-change dips (function) and
 the start-up peak ratio (startup).
@@ -115,7 +117,18 @@ drawn by `make plots` (`scripts/plot_curves.py`) from the data of the last
 ![gain against code](doc/gain_vs_code.png)
 
 Each bench was also run once at the crossings of the corners (`make
-crossings`). The results, misses included, are in `doc/crossings.rst`.
+crossings`, extracted core). The results, misses included, are in
+`doc/crossings.rst`. function_corners misses at three crossings by the same
+high-to-low dip that is pending at tt. idd_low reads above 4 uA at 125 C with
+a 2.7 V supply and at fast transistors with slow passives (up to 4.87 uA at ff,
+2.7 V, 125 C); the specification sets the supply current at the typical corner
+only, so those figures are for information. Every other row is met at every
+crossing. The start-up bench stopped on a time step at some crossings until
+it set tighter current and charge tolerances, 0.1 pA and 0.1 fC (the design
+notes, section Start-up bench stopped on a time step). The
+fast, cold, high-supply case is now a pair of rows of its own (above), while
+slow transistors with fast passives cannot be set from the locked corners and
+stand in the pending list.
 
 Open items are listed in `signoff/pending`, which CI prints. The real-number
 model, the control register and its flow, and two planted faults are not built
