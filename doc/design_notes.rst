@@ -225,15 +225,17 @@ fast transistors, 2.7 V and -40 C. Of the mends tried there (the 0.5 us
 steps, 0.3 or 1 pF on each pin, the pins driven without their 1 kOhm), only a
 tighter charge tolerance (``chgtol=1e-16``, 0.1 fC against the default 10 fC)
 let every case run there, and with it every case ran at
-all ten corners tried (the three locked ones, the five crossings, and these
-two): each code pin holds a few tens of femtocoulombs of gate charge, so with
-the default tolerance the error estimate of those nodes allowed steps that the
+ten corners (the three locked ones, with tt's transistors at 3.6 V in the
+trial and at 3.3 V in the sign-off run, the five crossings, and these two):
+each code pin holds a few tens of femtocoulombs of gate charge, so with
+the default tolerance the error estimate of those nodes probably allowed steps that the
 level shifters' switching could not follow. The bench now sets
-``abstol=1e-13 chgtol=1e-16`` and keeps its 1 us steps. The ten corners were
-run from copies of the deck that signoff wrote, with the corner lines changed;
-every figure was met, the largest settling time and the end gain being
-102.4 us and 2.018 at ff, 3.6 V, -40 C with wcs passives, 101.4 us and 2.013
-at ff, 2.7 V, -40 C, and 102.7 us and 2.013 at tt.
+``abstol=1e-13 chgtol=1e-16`` and keeps its 1 us steps. The trials ran from
+copies of the deck that signoff wrote, with the corner lines changed; the
+committed bench then ran through ``make crossings`` and ``signoff run
+signoff/churm.toml``, and every figure was met, the largest settling time and
+the end gain being 102.4 us and 2.018 at ff, 3.6 V, -40 C with wcs passives,
+101.4 us and 2.013 at ff, 2.7 V, -40 C, and 102.1 us and 2.009 at tt.
 
 Tie ring too far from the middle of the high array
 --------------------------------------------------

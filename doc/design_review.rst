@@ -80,7 +80,7 @@ from their schematic with estimated wire loads) unless the entry names a
      - moderate
      - ``startup_state`` tightened to 1.9 to 2.1. The level shifters hold code
        8 and the low range while VDDD is absent.
-     - ``startup_settle``: 103 us worst (fast_hot) over nine cases.
+     - ``startup_settle``: 102.6 us worst (fast_hot) over nine cases.
        ``startup_state``: 2.009 to 2.017.
    * - R8
      - A range change drops the output. At 1 uA, RANGE 0 to 1, IOUT falls to

@@ -84,9 +84,9 @@ decks are in `benches/`.
 | function_tt: settled gain, 100 nA, code 8, whole-circuit transient | 1.9 to 2.1 | 2.009 | tt | extracted core |
 | function_corners: steps outside their windows, unsettled, or range changes that dip or settle late | 0 | 1 (pending) | tt, slow_cold | extracted core |
 | loop_stability: phase margin of both diode loops, codes 0, 8 and 15 | at least 45 deg | 55.9 deg | slow_cold | extracted core |
-| startup_settle: settling after the last supply at 90%, nine cases | at most 200 us | 103 us | fast_hot | extracted core |
+| startup_settle: settling after the last supply at 90%, nine cases | at most 200 us | 102.6 us | fast_hot | extracted core |
 | startup_state: gain at the end of each start-up case | 1.9 to 2.1 | 2.009 to 2.017 | all | extracted core |
-| startup_settle_fast_cold: startup_settle at ff, 3.6 V, -40 C, a crossing kept as a row | at most 200 us | 101.1 us | fast_hot at -40 C | extracted core |
+| startup_settle_fast_cold: startup_settle at ff, 3.6 V, -40 C, a crossing kept as a row | at most 200 us | 101.4 us | fast_hot at -40 C | extracted core |
 | startup_state_fast_cold: startup_state at ff, 3.6 V, -40 C | 1.9 to 2.1 | 2.018 | fast_hot at -40 C | extracted core |
 | flat_deep (stretch): gain deviation, 1 nA to 1 uA, up to 85 C | at most 8% | 3.60% | slow_cold, -40 C | extracted core |
 | core_gain_mid: settled gain of the drawn core, 100 nA, code 8 (`signoff run signoff/churm_core.toml`) | 1.9 to 2.1 | 2.008 to 2.017 | fast_hot | extracted core |
@@ -158,7 +158,9 @@ that every failure is on the pending list.
 
 `.ci/run` installs what the checks use (make from Debian, pytest from PyPI),
 checks for ngspice, KLayout, Magic, netgen, signoff and the PDK, prints the
-pending list and calls `make check`. CI_TIME_PLACEHOLDER
+pending list and calls `make check`. On a clean clone with an empty HOME it
+printed SIGNOFF OPEN for `signoff/churm.toml` and SIGNOFF PASS for
+`signoff/churm_core.toml`, and took 11 min 35 s on 8 cores.
 
 ## Documents
 
