@@ -31,6 +31,10 @@ def run_bench(bench):
             said = [line for line in (result.stdout + result.stderr).strip().splitlines()
                     if line.strip() and not line.startswith("Not a sign-off")]
             rows = [f"did not run (exit {result.returncode}): {said[-1] if said else 'no output'}"]
+        elif result.returncode != 0 and not any("missed" in row or "not measured" in row
+                                                 for row in rows):
+            # a failing exit that no printed row explains is a run that broke
+            rows.append(f"did not run (exit {result.returncode}) although rows were printed")
         results.append((corner, rows))
     return bench, results
 
