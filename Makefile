@@ -2,22 +2,32 @@
 
 BENCHES := flat span mismatch bw idd function loop startup
 CONFIG := signoff/churm.toml
+COSIM := build/cosim/churm_ctrl.vvp
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test check plots layout layout-png rules crossings
+.PHONY: all sim test check cosim plots layout layout-png rules crossings
 
 all:
-	@echo "Churm is hand-written SPICE and needs no build; run make sim or make check."
+	@echo "Churm is hand-written SPICE; make cosim builds the control register for the function bench, and make sim or make check runs the benches."
 
-sim:
+sim: cosim
 	python3 scripts/sim_table.py $(CONFIG) tt $(BENCHES)
 
 test:
 	python3 -m pytest -q tests
 
-check: test layout rules
+check: test layout rules cosim
 	signoff run $(CONFIG)
 	signoff run signoff/churm_core.toml
+
+# the control register for the d_cosim instance of the function bench
+cosim: $(COSIM)
+
+# churm_ctrl has no delays and no timescale of its own, so it is compiled
+# after the wrapper and takes the wrapper's timescale
+$(COSIM): benches/churm_ctrl_cosim.sv rtl/churm_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -s churm_ctrl_cosim -o $@ $^
 
 # curves for the documents, from the last signoff run
 plots:
@@ -36,5 +46,5 @@ rules: layout
 	python3 scripts/layout_rules.py build/gds/churm_core.gds churm_core
 
 # every bench once at the crossings of the corners, outside CI
-crossings: layout
+crossings: layout cosim
 	python3 scripts/crossings.py

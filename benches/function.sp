@@ -6,14 +6,26 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vddl vddl 0 pwl(0 0 10u {vdd})
 vddd vddd 0 pwl(0 0 10u {vddd})
 
-* code 8, 15 at 700 us, 0 at 800 us, 8 again at 900 us
-vc3 p3 0 pwl(0 0 10u {vddd} 800u {vddd} 800.001u 0 900u 0 900.001u {vddd})
-vc2 p2 0 pwl(0 0 700u 0 700.001u {vddd} 800u {vddd} 800.001u 0)
-vc1 p1 0 pwl(0 0 700u 0 700.001u {vddd} 800u {vddd} 800.001u 0)
-vc0 p0 0 pwl(0 0 700u 0 700.001u {vddd} 800u {vddd} 800.001u 0)
+* bus writes, from benches/function_bus.py
+* The bus clock runs only in three-cycle bursts around each write, because with
+* a free-running 50 MHz clock this deck took 12 minutes to reach 75 us, against
+* 14 s to 100 us with the bursts.
+.model bus d_source(input_file="$ROOT/benches/function.vec")
+abus [clk rst_n we data4 data3 data2 data1 data0] bus
 
-* high range from 450 us to 1050 us, both changes at 1 uA
-vrg pr 0 pwl(0 0 450u 0 450.001u {vddd} 1050u {vddd} 1050.001u 0)
+* control register in Icarus, from make cosim
+* Its output delay is 0.1 ns, because with the default 1 ns, and with 0.5 ns,
+* the transient stopped on "timestep too small" at the first pin edge. The
+* reset state reaches the pins at the first time step after 0 (a few ns, with
+* a warning of an impossible delay in the log), while VDDD is still ramping.
+.model register d_cosim delay=0.1n simulation="ivlng" sim_args=["$ROOT/build/cosim/churm_ctrl.vvp"]
+areg [clk rst_n we data4 data3 data2 data1 data0] [q4 q3 q2 q1 q0] register
+
+* register outputs at VDDD level
+.model pins dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
+apins [q4 q3 q2 q1 q0] [pr p3 p2 p1 p0] pins
+
+* pins through 1 kOhm
 r3 p3 code3 1k
 r2 p2 code2 1k
 r1 p1 code1 1k

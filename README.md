@@ -92,13 +92,43 @@ decks are in `benches/`.
 | core_gain_mid: settled gain of the drawn core, 100 nA, code 8 (`signoff run signoff/churm_core.toml`) | 1.9 to 2.1 | 2.008 to 2.017 | fast_hot | extracted core |
 
 function_corners misses at tt and slow_cold: after the change from the high to
-the low range at 1 uA the output dips to 0.45 and 0.47 of its settled value for
-about a microsecond (floor 0.5), although it is within 0.3% of it 20 us later.
+the low range at 1 uA the output dips for about a microsecond (floor 0.5),
+although it is within 0.3% of it 20 us later. The dip reads 0.44 at tt with the
+control register in the run (below), and read 0.45 at tt and 0.47 at
+slow_cold in the last run of every corner, when PWL sources drove the pins.
 It stands in the pending list, and the design notes, section High-to-low
 range change, keep the three attempts to mend it. The benches print more figures that no row judges, for
 example the copy ratio and drain gaps (flat), the largest ratio between the
 ranges' gains (span, 1.11 at slow_cold), the range-change dips (function) and
 the start-up peak ratio (startup).
+
+## Control register in the function bench
+
+The function bench takes CODE and RANGE from the control register
+`rtl/churm_ctrl.sv`, which runs in Icarus Verilog inside ngspice through the
+XSPICE d_cosim model. A wrapper, `benches/churm_ctrl_cosim.sv`, packs the bus
+into one input vector and the pins into one output vector. `make cosim`
+compiles both into `build/cosim/churm_ctrl.vvp`, which the deck reaches
+through `$ROOT`. The bus comes from a d_source vector file,
+`benches/function.vec`, written by `benches/function_bus.py`. Each write is a
+three-cycle burst of the 50 MHz bus clock, and the clock is idle in between,
+because a free-running clock slows the 10 ms transient about seventyfold. The
+register output leaves d_cosim 0.1 ns after the loading clock edge and reaches
+the pins through dac_bridge (0 and VDDD, 1 ns edges) and 1 kOhm.
+
+| pin edge | write | data[4:0] |
+|---|---|---|
+| reset | code 8, low range | (rst_n low) |
+| 450 us | RANGE high | 1_1000 |
+| 700 us | code 15 | 1_1111 |
+| 800 us | code 0 | 1_0000 |
+| 900 us | code 8 | 1_1000 |
+| 1050 us | RANGE low | 0_1000 |
+
+ngspice takes finer time steps when XSPICE devices are in the circuit (it sets
+trtol to 1), so the sampled range-change dips moved slightly: the high-to-low
+dip reads 0.438 at tt, where the PWL-driven deck read 0.451 and 0.438 with
+trtol=1. The settled gains are unchanged.
 
 The drawn core (`make layout`, `scripts/layout_core.py`) is 263 x 117 um. It
 is signed off alone by `signoff run signoff/churm_core.toml`: the kit's
@@ -131,13 +161,14 @@ slow transistors with fast passives cannot be set from the locked corners and
 stand in the pending list.
 
 Open items are listed in `signoff/pending`, which CI prints. The real-number
-model, the control register and its flow, and two planted faults are not built
-yet.
+model, the control register's own bench and flow, and two planted faults are
+not built yet.
 
 ## Sign-off
 
-The project needs the `signoff` tool, with ngspice 45, KLayout, Magic, netgen
-and the IHP SG13G2 PDK in `$PDK_ROOT`. Two configurations sign Churm off:
+The project needs the `signoff` tool, with ngspice 45 (XSPICE and its Icarus
+library for d_cosim, `ivlng`), Icarus Verilog (`iverilog` and `vvp`), KLayout,
+Magic, netgen and the IHP SG13G2 PDK in `$PDK_ROOT`. Two configurations sign Churm off:
 `signoff/churm.toml` (kind models) judges every row of the specification on
 the whole circuit at every corner, and `signoff/churm_core.toml` (kind analog)
 judges the drawn core alone with DRC, LVS and its own row. Each prints a
@@ -148,7 +179,8 @@ that every failure is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: the project's own tests, the drawn core, the rules script, then `signoff run` on both configurations |
+| `make check` | the test command: the project's own tests, the drawn core, the rules script, the control register for d_cosim, then `signoff run` on both configurations |
+| `make cosim` | compiles the control register and its wrapper into `build/cosim/churm_ctrl.vvp` for the function bench |
 | `make sim` | runs every bench on the whole circuit at the typical corner and prints the rows |
 | `make layout` | draws churm_core into `build/gds/churm_core.gds` from the kit's PCells |
 | `make layout-png` | redraws `doc/layout_core.png` from the GDS |
@@ -157,7 +189,7 @@ that every failure is on the pending list.
 | `make crossings` | runs every bench once at the crossings of the corners and writes `doc/crossings.rst` |
 
 `.ci/run` installs what the checks use (make from Debian, pytest from PyPI),
-checks for ngspice, KLayout, Magic, netgen, signoff and the PDK, prints the
+checks for ngspice, Icarus Verilog, KLayout, Magic, netgen, signoff and the PDK, prints the
 pending list and calls `make check`. On a clean clone with an empty HOME it
 printed SIGNOFF OPEN for `signoff/churm.toml` and SIGNOFF PASS for
 `signoff/churm_core.toml`, and took 11 min 35 s on 8 cores.
