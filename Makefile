@@ -2,9 +2,10 @@
 
 BENCHES := flat span mismatch bw idd function loop startup
 CONFIG := signoff/churm.toml
+MODEL_PARAMS ?= build/signoff/churm.sim.logic/spec/logic/tt/churm_model_params.svh
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test check plots layout layout-png rules crossings
+.PHONY: all sim test check plots layout layout-png rules crossings logic flow
 
 all:
 	@echo "Churm is hand-written SPICE and needs no build; run make sim or make check."
@@ -38,3 +39,11 @@ rules: layout
 # every bench once at the crossings of the corners, outside CI
 crossings: layout
 	python3 scripts/crossings.py
+
+# register bench and reset test, on the model parameters of the last logic bench run
+logic:
+	python3 benches/logic.py --params $(MODEL_PARAMS)
+
+# register through the OpenROAD flow, in build/flow
+flow:
+	python3 scripts/flow.py

@@ -131,8 +131,45 @@ slow transistors with fast passives cannot be set from the locked corners and
 stand in the pending list.
 
 Open items are listed in `signoff/pending`, which CI prints. The real-number
-model, the control register and its flow, and two planted faults are not built
-yet.
+model and the circuit fault that moves one of its figures are not built yet.
+
+## Control register
+
+The control register `rtl/churm_ctrl.sv` holds CODE and RANGE for the
+microcontroller's bus. It loads `data` on the rising edge of the 50 MHz bus
+clock while `we` is high, and the asynchronous reset sets code 8 and the low
+range. CODE and RANGE come straight from flip-flops.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | bus clock, 50 MHz |
+| rst_n | input | asynchronous reset, active low |
+| we | input | write enable |
+| data[4:0] | input | data[4] is RANGE, data[3:0] is CODE |
+| CODE[3:0] | output | to the level shifters of the CODE pins |
+| RANGE | output | to the level shifter of the RANGE pin |
+
+The logic bench (`benches/logic.py`) first fits the model from block
+simulations with `benches/model_fit.py`, then runs the testbench
+`tb/churm_ctrl_tb.sv` in Icarus and in Verilator. Through the bus it writes all
+32 data values, holds them with `we` low, asserts reset between clock edges and
+flags any output change away from a rising edge. It then reads the model's gain
+through the register: code 8 at 100 nA in the low range and at 10 uA in the high
+range, and every code at 1 uA in both ranges. The reset test
+`tb/churm_ctrl_reset_tb.sv` runs in Icarus with `we` and `data` unknown during
+reset and counts unknown output bits.
+
+`scripts/flow.py` takes the register through the stock OpenROAD flow for
+ihp-sg13g2 with the settings in `flow/`, in `build/flow`. It then times the
+routed design in OpenSTA with its extracted parasitics, one corner at a time,
+with a 5% derate. Inputs and outputs are constrained at 20% of the clock
+period. `signoff sim signoff/churm.toml flow` gave the figures below.
+
+| figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|
+| routing violations | 0 | |
+| worst setup slack | 15.24 ns | 15.68 ns |
+| worst hold slack | 0.471 ns | 0.196 ns |
 
 ## Sign-off
 
@@ -155,6 +192,8 @@ that every failure is on the pending list.
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core |
 | `make plots` | redraws the gain curves from the last `signoff run signoff/churm.toml` |
 | `make crossings` | runs every bench once at the crossings of the corners and writes `doc/crossings.rst` |
+| `make logic` | runs the register testbench and reset test on the model parameters of the last logic bench run (`MODEL_PARAMS=` another file) |
+| `make flow` | takes the register through the OpenROAD flow and prints violations and slack |
 
 `.ci/run` installs what the checks use (make from Debian, pytest from PyPI),
 checks for ngspice, KLayout, Magic, netgen, signoff and the PDK, prints the
