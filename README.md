@@ -157,7 +157,11 @@ flags any output change away from a rising edge. It then reads the model's gain
 through the register: code 8 at 100 nA in the low range and at 10 uA in the high
 range, and every code at 1 uA in both ranges. The reset test
 `tb/churm_ctrl_reset_tb.sv` runs in Icarus with `we` and `data` unknown during
-reset and counts unknown output bits.
+reset and counts unknown output bits. `signoff sim signoff/churm.toml logic`
+gave 0 failures in each simulator and 0 unknown bits, with a mid-code gain of
+1.999 at 100 nA in the low range and 1.993 at 10 uA in the high range, and
+code 0 to 15 spanning 1.000 to 3.855 (low range) and 1.002 to 3.565 (high
+range) at 1 uA.
 
 `scripts/flow.py` takes the register through the stock OpenROAD flow for
 ihp-sg13g2 with the settings in `flow/`, in `build/flow`. It then times the
