@@ -3,9 +3,10 @@
 BENCHES := flat span mismatch bw idd function loop startup
 CONFIG := signoff/churm.toml
 COSIM := build/cosim/churm_ctrl.vvp
+MODEL_PARAMS ?= build/signoff/churm.sim.logic/spec/logic/tt/churm_model_params.svh
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test check cosim plots layout layout-png rules crossings
+.PHONY: all sim test check cosim plots layout layout-png rules crossings logic flow
 
 all:
 	@echo "Churm is hand-written SPICE; make cosim builds the control register for the function bench, and make sim or make check runs the benches."
@@ -48,3 +49,11 @@ rules: layout
 # every bench once at the crossings of the corners, outside CI
 crossings: layout cosim
 	python3 scripts/crossings.py
+
+# register bench and reset test, on the model parameters of the last logic bench run
+logic:
+	python3 benches/logic.py --params $(MODEL_PARAMS)
+
+# register through the OpenROAD flow, in build/flow
+flow:
+	python3 scripts/flow.py
