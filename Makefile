@@ -4,7 +4,7 @@ BENCHES := flat span mismatch bw idd function loop startup
 CONFIG := signoff/churm.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test check plots layout layout-png rules crossings
+.PHONY: all sim test check plots layout layout-png rules crossings model-sweep
 
 all:
 	@echo "Churm is hand-written SPICE and needs no build; run make sim or make check."
@@ -38,3 +38,8 @@ rules: layout
 # every bench once at the crossings of the corners, outside CI
 crossings: layout
 	python3 scripts/crossings.py
+
+# model gain against current at every code, fitted at the typical corner
+model-sweep:
+	signoff sim $(CONFIG) model --corner tt
+	python3 scripts/model_sweep.py build/signoff/churm.sim.model/spec/model/tt build/model_sweep.csv

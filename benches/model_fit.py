@@ -14,7 +14,7 @@ PARAMS_NAME = "churm_model_params.svh"
 # Currents each device sees in its range, with margin for codes 0 to 15
 CORE_WINDOWS = {
     "low": (1e-9, 4e-6),
-    "high": (1e-7, 1.2e-4),
+    "high": (1e-9, 2e-4),
 }
 
 # Drain nodes sit one follower VGS above their gate in the circuit
@@ -107,12 +107,13 @@ def pinch_off(gate, vt0, gamma, phi):
 
 
 def channel_current(gate, segment, thermal):
-    specific, vt0, gamma, phi = segment
-    return specific * softplus(pinch_off(gate, vt0, gamma, phi) / (2 * thermal)) ** 2
+    specific, vt0, gamma, phi, theta = segment
+    forward = softplus(pinch_off(gate, vt0, gamma, phi) / (2 * thermal))
+    return specific * forward * forward / (1 + theta * forward)
 
 
 def slope_factor(gate, segment):
-    _, vt0, gamma, phi = segment
+    _, vt0, gamma, phi, _ = segment
     return 1 + gamma / (2 * math.sqrt(max(pinch_off(gate, vt0, gamma, phi) + phi, 1e-6)))
 
 
@@ -139,23 +140,26 @@ def start_from_gm_over_id(points, thermal):
 
 
 def fit_segment(gates, currents, thermal, low, high):
-    """EKV fit of one diode segment: specific current, VT0, gamma and phi."""
+    """EKV fit of one diode segment: specific current, VT0, gamma, phi and theta."""
     points = window_points(gates, currents, low, high)
     specific, slope, vt0 = start_from_gm_over_id(points, thermal)
+
+    def residuals(p):
+        if p[4] < 0:
+            return [10.0] * len(points)
+        segment = (math.exp(p[0]), p[1], math.exp(p[2]), math.exp(p[3]), p[4])
+        return [math.log(channel_current(v, segment, thermal) / i) for v, i in points]
+
+    # start without mobility reduction from a few values of phi
     best = None
     for phi in (0.1, 0.3, 0.6, 1.0):
         gamma = 2 * max(slope - 1, 0.05) * math.sqrt(phi)
         start = [math.log(specific), vt0, math.log(gamma), math.log(phi)]
-
-        def residuals(p):
-            segment = (math.exp(p[0]), p[1], math.exp(p[2]), math.exp(p[3]))
-            return [math.log(channel_current(v, segment, thermal) / i) for v, i in points]
-
-        params, cost = least_squares(residuals, start)
+        params, cost = least_squares(lambda p: residuals(p + [0.0]), start)
         if best is None or cost < best[1]:
             best = (params, cost)
-    params, cost = best
-    segment = (math.exp(params[0]), params[1], math.exp(params[2]), math.exp(params[3]))
+    params, cost = least_squares(residuals, best[0] + [0.0])
+    segment = (math.exp(params[0]), params[1], math.exp(params[2]), math.exp(params[3]), params[4])
     return segment, math.sqrt(cost / len(points))
 
 
@@ -464,15 +468,16 @@ def format_params(bench, fit):
         ratio, offset = fit["copy"][k]
         lines.append(f"localparam real DUP_RATIO{k} = {ratio:.9e};")
         lines.append(f"localparam real DUP_OFFSET{k} = {offset:.9e};")
-    lines += ["", "// core segments: specific current, VT0, gamma, phi, floor"]
+    lines += ["", "// core segments: specific current, VT0, gamma, phi, theta, floor"]
     for device in ("M1", "M2", "M3"):
         for level, tag in (("low", "L"), ("high", "H")):
-            specific, vt0, gamma, phi = fit["core"][device][level]
+            specific, vt0, gamma, phi, theta = fit["core"][device][level]
             name = f"{device}{tag}"
             lines.append(f"localparam real {name}_IS = {specific:.9e};")
             lines.append(f"localparam real {name}_VT0 = {vt0:.9e};")
             lines.append(f"localparam real {name}_GAMMA = {gamma:.9e};")
             lines.append(f"localparam real {name}_PHI = {phi:.9e};")
+            lines.append(f"localparam real {name}_THETA = {theta:.9e};")
         for level, tag in (("low", "LOW"), ("high", "HIGH")):
             lines.append(f"localparam real {device}_FLOOR_{tag} = {fit['floor'][device][level]:.9e};")
     lines += ["", "// DAC unit current and group weights"]
@@ -521,7 +526,7 @@ def fit_core(bench, fit):
             reference = TAP_LEVELS[level]
             gate = interpolate_gate(grid, low if level == "low" else added, reference)
             say(f"  {device}{level[0].upper()}: IS = {segment[0]:.4g} A, VT0 = {segment[1]:.4f} V, "
-                f"gamma = {segment[2]:.4f}, phi = {segment[3]:.4f}, "
+                f"gamma = {segment[2]:.4f}, phi = {segment[3]:.4f}, theta = {segment[4]:.4f}, "
                 f"n = {slope_factor(gate, segment):.4f} at {reference:.3g} A, "
                 f"rms {100 * rms:.2f} % of current")
         say(f"  {device} floor at VGS = 0: {floor_low:.4g} A low range, {floor_high:.4g} A high range")

@@ -31,10 +31,10 @@ module churm_model (
   endfunction
 
   function automatic real channel(input real gate, input real specific, input real vt0,
-                                  input real gamma, input real phi);
+                                  input real gamma, input real phi, input real theta);
     real forward;
     forward = softplus(pinch_off(gate, vt0, gamma, phi) / (2.0 * UT));
-    return specific * forward * forward;
+    return specific * forward * forward / (1.0 + theta * forward);
   endfunction
 
   // drain current of M1, M2 or M3, both segments in the high range
@@ -42,19 +42,25 @@ module churm_model (
     real current;
     case (device)
       1: begin
-        current = channel(gate, M1L_IS, M1L_VT0, M1L_GAMMA, M1L_PHI);
+        current = channel(gate, M1L_IS, M1L_VT0, M1L_GAMMA, M1L_PHI,
+                           M1L_THETA);
         if (high)
-          current += channel(gate, M1H_IS, M1H_VT0, M1H_GAMMA, M1H_PHI);
+          current += channel(gate, M1H_IS, M1H_VT0, M1H_GAMMA, M1H_PHI,
+                           M1H_THETA);
       end
       2: begin
-        current = channel(gate, M2L_IS, M2L_VT0, M2L_GAMMA, M2L_PHI);
+        current = channel(gate, M2L_IS, M2L_VT0, M2L_GAMMA, M2L_PHI,
+                           M2L_THETA);
         if (high)
-          current += channel(gate, M2H_IS, M2H_VT0, M2H_GAMMA, M2H_PHI);
+          current += channel(gate, M2H_IS, M2H_VT0, M2H_GAMMA, M2H_PHI,
+                           M2H_THETA);
       end
       default: begin
-        current = channel(gate, M3L_IS, M3L_VT0, M3L_GAMMA, M3L_PHI);
+        current = channel(gate, M3L_IS, M3L_VT0, M3L_GAMMA, M3L_PHI,
+                           M3L_THETA);
         if (high)
-          current += channel(gate, M3H_IS, M3H_VT0, M3H_GAMMA, M3H_PHI);
+          current += channel(gate, M3H_IS, M3H_VT0, M3H_GAMMA, M3H_PHI,
+                           M3H_THETA);
       end
     endcase
     return current;
