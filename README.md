@@ -130,9 +130,63 @@ fast, cold, high-supply case is now a pair of rows of its own (above), while
 slow transistors with fast passives cannot be set from the locked corners and
 stand in the pending list.
 
-Open items are listed in `signoff/pending`, which CI prints. The real-number
-model, the control register and its flow, and two planted faults are not built
-yet.
+Open items are listed in `signoff/pending`, which CI prints. The bench and
+flow of the control register, the logic fault and the [[fault]] entry of the
+model's circuit fault are not in place yet.
+
+## Model
+
+`model/churm_model.sv` is a real-number SystemVerilog model of Churm for the
+chip's simulations (`churm_model`: IIN and IOUT in amperes, CODE[3:0], RANGE).
+IOUT follows IIN, CODE and RANGE at once. The model follows the circuit's own
+equations. The duplicator copies IIN into I1 and I2 with a fitted ratio and
+offset. Each diode's gate voltage is solved from its current with an EKV
+channel (specific current, VT0, gamma, phi and a mobility reduction theta) for
+the low segment alone or both segments in parallel, less the off-current floor
+at VGS = 0. The DAC splits 16 units into ICTRL1 and ICTRL2, each VAR's
+conductance follows its control current, and the tap a sets
+VG3 = (1 - a) VG1 + a VG2, from which M3 gives IOUT.
+
+The parameters are fitted by `benches/model_fit.py` at the corner of the run,
+from block sweeps in ngspice on the same netlist as the benches (the core from
+its extraction once `make layout` has run). It writes
+`churm_model_params.svh` into the run folder, and the model reads it with
+`` `include `` through the include path.
+
+| sweep | cells | fitted |
+|---|---|---|
+| gate voltage 0 to 1 V on G1, G2 and GX, drains one follower VGS above, each range | churm_core, churm_out | EKV parameters of M1, M2 and M3 in each segment, off-current floors |
+| input current 1 nA to 100 uA, outputs held at 1.1 V | churm_dup | copy ratio and offset of I1 and I2 |
+| codes 0 to 15 in each range, G1 and G2 held where the diodes carry 100 nA (low) or 10 uA (high) | churm_ls, churm_bias, churm_dac, churm_varctl, churm_core | DAC unit current and group weights, VAR law (power and balance in each range, IS from the high range) |
+
+The model bench (`signoff sim signoff/churm.toml model --corner tt`) runs the
+fit, simulates the whole circuit at code 8 and at seven currents per range
+(the flatness benches' currents), and runs the model in Icarus and in
+Verilator at the same input currents. The fit reads no whole-circuit point,
+but its EKV form (theta) and its current windows were chosen while comparing
+with these points at tt. It prints `gain_err_pct` once for each simulator, and the errors at
+codes 0 and 15 as extra figures. At tt with the extracted core it gave:
+
+| figure | Icarus | Verilator |
+|---|---|---|
+| gain_err_pct, code 8, 14 points (limit 2%) | 1.29% | 1.29% |
+| code0_err_pct | 0.08% | 0.08% |
+| code15_err_pct | 3.74% | 3.74% |
+
+At code 15 the model reads high at the top of each range (3.7% at 50 uA in the
+high range, 1.9% at 1 uA in the low range), where M3 carries up to 190 uA and
+the EKV fit of the high segment is weakest.
+
+`make model-sweep` runs the model bench at tt and then prints the model's gain
+from 1 nA to 100 uA at every code in both ranges, and writes it to
+`build/model_sweep.csv`. Below 1 uA in the high range and above 1 uA in the low
+range the model extrapolates its fit.
+
+`tests/faults/dup_copy_width.patch` is a deliberate test bug for the model:
+the I2 copy of the duplicator drawn 20 um wide instead of 25 um. On a patched
+copy at tt the fitted copy ratio of I2 fell from 1.0001 to 0.8008, and the
+model's gain at code 8 fell to 1.790 at 100 nA in the low range and 1.777 at
+10 uA in the high range, outside the window of 1.9 to 2.1.
 
 ## Sign-off
 
@@ -155,6 +209,7 @@ that every failure is on the pending list.
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core |
 | `make plots` | redraws the gain curves from the last `signoff run signoff/churm.toml` |
 | `make crossings` | runs every bench once at the crossings of the corners and writes `doc/crossings.rst` |
+| `make model-sweep` | fits the model at tt and prints its gain against current at every code, also as `build/model_sweep.csv` |
 
 `.ci/run` installs what the checks use (make from Debian, pytest from PyPI),
 checks for ngspice, KLayout, Magic, netgen, signoff and the PDK, prints the
