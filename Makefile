@@ -6,7 +6,7 @@ COSIM := build/cosim/churm_ctrl.vvp
 MODEL_PARAMS ?= build/signoff/churm.sim.logic/spec/logic/tt/churm_model_params.svh
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test check cosim plots layout layout-png rules crossings logic flow
+.PHONY: all sim test check cosim plots datasheet schematic layout layout-png rules crossings logic flow model-sweep
 
 all:
 	@echo "Churm is hand-written SPICE; make cosim builds the control register for the function bench, and make sim or make check runs the benches."
@@ -57,3 +57,8 @@ logic:
 # register through the OpenROAD flow, in build/flow
 flow:
 	python3 scripts/flow.py
+
+# model gain against current at every code, fitted at the typical corner
+model-sweep:
+	signoff sim $(CONFIG) model --corner tt
+	python3 scripts/model_sweep.py build/signoff/churm.sim.model/spec/model/tt build/model_sweep.csv
