@@ -12,12 +12,28 @@ xmc3h IOUT VCASH ODH VSS sg13_hv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=
 
 * high cascodes follow D1 in the high range, held at VSS in the low range
 * 0.5 square keeps the off leakage from D1 near 6 pA at ff 125 C
-xmsn D1 RANGE  VCASH VSS sg13_hv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmsp D1 RANGEB VCASH VDD sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmsn D1 join  VCASH VSS sg13_hv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmsp D1 joinb VCASH VDD sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsd VCASH RANGEB nsd VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * Leaving the high range, VCASH falls at a sixteenth of the sink unit current,
 * over about 5 us, so the high segments fade out while the loops move G1 and G2
 * up by n UT ln 45. A step drop took the output to a seventh for 1.5 us.
 xmsl nsd IBS VSS VSS sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 1/16 of the sink diode
+
+* join delay
+* Entering the high range, joinb falls at an eighth of the sink unit current
+* and the gate to D1 closes as joinb crosses the inverter threshold, 0.3 to
+* 0.5 us after RANGE. By then the followers, on their tenfold sink current,
+* have taken G1 and G2 most of the way down, so the high segments join near
+* their settled share. Joined at once they pulled D1 down, and the output
+* spiked and then fell to 0.47 of its settled value at slow_cold. Joined
+* after 1 us they come too late, because the re-settling VAR drive then dips
+* the output to 0.44. Leaving the high range, joinb rises at once.
+xjbu joinb RANGE VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xjbd joinb RANGE nj VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xjbl nj IBS VSS VSS sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 1/8 of the sink diode
+xcj joinb VSS cap_cmim w=3u l=3u $ 13 fF of the roughly 28 fF on joinb
+xjip join joinb VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xjin join joinb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends

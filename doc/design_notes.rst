@@ -356,3 +356,63 @@ current, so that the range change does not move the replica at all, and the
 high segments faded under the control of the loops instead of by a fixed
 ramp. Note also that the low range draws the high range's DAC and VAR drive
 current for up to 8 ms after the change.
+
+High segments joined too early at slow_cold
+-------------------------------------------
+
+With the control register driving the pins, the change from the low to the
+high range at 1 uA dipped to 0.473 of the settled output at slow_cold (floor
+0.5), after a spike to 20 times it. Probes of D1, G1, G2, GX and VCASH showed
+the cause. RANGE connected VCASH to D1 within about 10 ns, while G1 was still
+at its low-range level. The high segments' drains rose from VSS to about
+0.45 V and kicked G1 and GX up by 30 mV through the gate-drain capacitance of
+M1H and M3H, and M1H then drew many times the input current out of D1. D1
+fell to 55 mV below its settled level, and only the input current recharges
+its 20 pF, so G1 (0.522 V against 0.567 V settled) and then GX (0.562 V
+against 0.585 V) stayed low for about a microsecond.
+
+The gate between D1 and VCASH in ``churm_out`` now closes after a delay. Its
+PMOS gate falls at an eighth of the sink unit current into about 28 fF, and
+an inverter closes the NMOS as it crosses the threshold, 0.47 us (slow_cold),
+0.40 us (tt) and 0.32 us (fast_hot) after RANGE. By then the followers, whose
+sinks step up tenfold with RANGE, have taken G1 and G2 most of the way down,
+so the high segments join near their settled share. The delay was chosen
+with an ideal RC on the gates first, in copies of the function deck run by
+hand to 520 us. A time constant of 0.3 us gave 0.80 at
+slow_cold, and 1 us gave 0.89 to 0.93 at the three corners, but 3 us failed
+at slow_cold and tt (0.45). A late join misses the dip that the VAR drive
+makes about 1 us after the change, while it re-settles at its tenfold current
+and pulls GX low. Leaving the high range, the gate opens at once, as before.
+
+The figures below are from ``signoff sim signoff/churm.toml function`` at
+each corner, before and after the change. The peak is the largest output
+over its settled value right after the join, a figure that no row judges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - low to high, lowest
+     - high to low, lowest
+     - peak, time above twice
+   * - tt
+     - 0.724 to 0.925
+     - 0.438 to 0.441
+     - 14 to 18, 0.74 to 0.45 us
+   * - slow_cold
+     - 0.473 to 0.862
+     - 0.673 to 0.673
+     - 20 to 24, 0.65 to 0.41 us
+   * - fast_hot
+     - 0.928 to 0.908
+     - 0.545 to 0.560
+     - 10 to 13, 0.77 to 0.53 us
+
+Both changes settle within 0.4% 20 us later at every corner. The high-to-low
+error at slow_cold reads 0.39% against 0.37% before, because the first sample
+after 20 us lands 30 ns earlier on the same settling tail (the two runs differ
+by 0.01% there). The high-to-low dip at tt is the separate miss described in
+the section High-to-low range change. The idle current at tt is unchanged
+(3.58 uA in the low range, 35.7 uA in the high range, ``signoff sim
+signoff/churm.toml idd --corner tt``), and the start-up bench at slow_cold
+settles within 101.4 us with a gain of 2.013 at the end.
