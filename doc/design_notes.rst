@@ -312,7 +312,7 @@ through a hold switch, which opens before the range switch closes. A plain
 buffer charged its plate at 2 mV/us and was still 0.5 V short at 450 us after
 power-up at slow_cold, so its output side is eight times its input side. A
 fast opening of the 100 um range switches kicked D by 16 mV, so their gate now
-falls at half of IBS. The output now stays above 0.67 of its settled value at
+falls at half of IBS. The output then stayed above 0.67 of its settled value at
 every corner and is within 0.02% of it 20 us later (function bench). The held
 plates also stop the 2.7 nA leak from D into an empty plate at power-up on
 fast_hot.
@@ -348,9 +348,11 @@ fast the loops can hand the current to the low segment, and it moved with the
 fade rate: a 32nd gave 0.67 at tt but the fade came 25 us late at slow_cold;
 a 24th failed slow_cold and fast_hot. With a 16th the output stays within
 0.3% of its settled value 20 us after the change at every corner, but dips to
-0.45 (tt) and 0.47 (slow_cold) of it for about a microsecond in the CI run
-(floor 0.5), and to 0.54 at fast_hot. The row function_corners is therefore
-listed in the pending list with these figures. A repair that holds at every
+0.45 of it at tt for about a microsecond in the CI run (floor 0.5), to 0.67 at
+slow_cold and to 0.54 at fast_hot. (This entry first gave 0.47 for slow_cold.
+That figure was the low-to-high dip of the same run, which the section High
+segments joined too early at slow_cold traces and repairs.) The row function_corners is therefore
+listed in the pending list. A repair that holds at every
 corner needs the VARs scaled by switched segments instead of by their control
 current, so that the range change does not move the replica at all, and the
 high segments faded under the control of the loops instead of by a fixed
@@ -416,3 +418,9 @@ the section High-to-low range change. The idle current at tt is unchanged
 (3.58 uA in the low range, 35.7 uA in the high range, ``signoff sim
 signoff/churm.toml idd --corner tt``), and the start-up bench at slow_cold
 settles within 101.4 us with a gain of 2.013 at the end.
+
+The function_corners miss at slow_cold in the last full run before the
+register was this low-to-high dip, not the high-to-low one as first recorded.
+The deck of that commit, with PWL sources on the pins, gives 0.469 from low to
+high and 0.673 from high to low at slow_cold (``signoff sim
+signoff/churm.toml function --corner slow_cold``).
