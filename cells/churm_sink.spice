@@ -31,12 +31,15 @@ xsw2 D2 close t2 VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=15p ad=15p ps=106u pd=
 xmh1 b1 hold t1 VSS sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmh2 b2 hold t2 VSS sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* range switch drive, opening over about a microsecond at half of IBS
+* range switch drive, opening within about a microsecond
 * A slow fall shares the channel charge of the range switches between D and
 * the plate, where a fast one would kick D down by about 20 mV.
 xpc close RANGEB VDD VDD sg13_hv_pmos w=8u l=0.4u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xnc close RANGEB nl VSS sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xnl nl IBS VSS VSS sg13_hv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* Five times IBS, because IBS is already at its low-range value when close
+* falls. At half of IBS the switches stayed on for about 12 us, and the loops
+* faded the high segments out against the whole 20 pF.
+xnl nl IBS VSS VSS sg13_hv_nmos w=40u l=4u ng=4 as=6p ad=6p ps=44u pd=44u
 
 * hold switch drive, break-before-make
 * hold falls with RANGE, before close has risen, and rises only once close

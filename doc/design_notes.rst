@@ -424,3 +424,83 @@ register was this low-to-high dip, not the high-to-low one as first recorded.
 The deck of that commit, with PWL sources on the pins, gives 0.469 from low to
 high and 0.673 from high to low at slow_cold (``signoff sim
 signoff/churm.toml function --corner slow_cold``).
+
+Range switches left closed through the high-to-low fade
+--------------------------------------------------------
+
+Probes of a copy of the function deck at tt, from 1045 to 1075 us, showed
+what sets the high-to-low dip near 8 us. The gate of the range switches in
+``churm_sink`` is pulled down by a mirror of IBS, and IBS has already
+stepped to its low-range value when RANGE falls. The gate therefore fell at
+about 0.1 V/us and the switches stayed closed for about 12 us, through the
+whole VCASH fade (M1H and M3H are cut off between 6 and 9 us). The loops had
+to move D1 and D2 up by about 80 mV against 20 pF instead of 4 pF, so G1, G2
+and GX were still 40 to 50 mV below their low-range values when the high
+segments left, and the output fell to 0.44 of its settled value at 8 us. The
+same slow opening gave the spike to 1.75 near 1 us.
+
+The pull-down mirror (``xnl``) is now five times the sink diode instead of
+half of it, so the gate falls at the current that the previous design
+intended for the high range. The switches now open about 0.3 us after RANGE
+at tt, and the fade runs against 4 pF. Nothing else was changed, and the
+mirror carries no idle current in either range. The figures are from
+``signoff sim signoff/churm.toml function`` and ``signoff sim
+crossings/churm_crossings.toml function``, run once at each corner after the
+change (lowest output over its settled value, then the error 20 us later).
+The figures before it are from earlier runs of the previous design, of which
+only tt was repeated here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - high to low, before
+     - high to low, after
+     - low to high, after
+   * - tt
+     - 0.441, 0.32%
+     - 0.664, 0.32%
+     - 0.975, 0.01%
+   * - slow_cold
+     - 0.673, 0.39%
+     - 0.673, 0.15%
+     - 0.856, 0.01%
+   * - fast_hot
+     - 0.560, 0.31%
+     - 0.628, 0.31%
+     - 0.971, 0.02%
+   * - ss_hot_low
+     - 0.463, 0.33%
+     - 0.606, 0.33%
+     - 0.829, 0.03%
+   * - ff_hot_low
+     - 0.462, 0.33%
+     - 0.601, 0.33%
+     - 0.899, 0.02%
+   * - ff_cold_high
+     - 0.507, 0.67%
+     - 0.660, 0.01%
+     - 0.988, 0.00%
+   * - ss_passives_bcs
+     - missed, figure not kept
+     - 0.671, 0.29%
+     - 0.793, 0.00%
+   * - ff_passives_wcs
+     - met, figure not kept
+     - 0.636, 0.00%
+     - 0.938, 0.04%
+
+The low-to-high dip at slow_cold reads 0.856 against 0.862 in the previous
+run. At tt and fast_hot it rose (0.925 to 0.975, 0.908 to 0.971). The
+low-to-high figures at the crossings were not kept before the change. The
+rest of the high-to-low dip comes from the fade itself. While M1H and M3H are
+limited by their common cascode gate, they carry nearly the same current, so
+the high segments lose their gain before they leave, and the output falls
+towards the input current until the low segments have taken over. A fade of
+the high segments by their gates, which are drawn in the core, would avoid
+that.
+
+The idle current at tt is unchanged (3.58 uA in the low range, 35.7 uA in the
+high range, ``signoff sim signoff/churm.toml idd --corner tt``). At slow_cold
+the start-up bench settles within 101.4 us with a gain of 2.013 at the end,
+and the loop bench reads a phase margin of 55.9 deg or more.
