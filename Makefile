@@ -3,10 +3,11 @@
 BENCHES := flat span mismatch bw idd function loop startup
 CONFIG := signoff/churm.toml
 COSIM := build/cosim/churm_ctrl.vvp
+JOBS ?= 4
 MODEL_PARAMS ?= build/signoff/churm.sim.logic/spec/logic/tt/churm_model_params.svh
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test check cosim plots datasheet schematic layout layout-png rules crossings logic flow model-sweep
+.PHONY: all sim test check cosim datasheet schematic layout layout-png rules crossings logic flow model-sweep
 
 all:
 	@echo "Churm is hand-written SPICE; make cosim builds the control register for the function bench, and make sim or make check runs the benches."
@@ -30,9 +31,18 @@ $(COSIM): benches/churm_ctrl_cosim.sv rtl/churm_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -s churm_ctrl_cosim -o $@ $^
 
-# curves for the documents, from the last signoff run
-plots:
-	python3 scripts/plot_curves.py
+# every bench on the schematic at every corner, for the datasheet's schematic column
+# A missed row also makes signoff sim exit non-zero, so the loop goes on and
+# make datasheet fails on a bench that left no values.
+schematic: cosim
+	for bench in $(BENCHES) model; do \
+	  signoff sim $(CONFIG) $$bench --schematic -j $(JOBS) --out build/datasheet/schematic/$$bench \
+	    || echo "signoff sim $$bench exited with an error or a missed row"; \
+	done
+
+# datasheet tables and plots, from the last signoff run, make schematic and make model-sweep
+datasheet:
+	python3 scripts/datasheet.py
 
 # the drawn core, from the kit's PCells
 layout:
