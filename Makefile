@@ -40,8 +40,9 @@ schematic: cosim
 	    || echo "signoff sim $$bench exited with an error or a missed row"; \
 	done
 
-# datasheet tables and plots, from the last signoff run, make schematic and make model-sweep
+# datasheet tables and plots, from the last signoff run and make schematic
 datasheet:
+	python3 scripts/model_sweep.py build/signoff/churm/spec/model/tt build/model_sweep.csv
 	python3 scripts/datasheet.py
 
 # the drawn core, from the kit's PCells

@@ -504,3 +504,7 @@ The idle current at tt is unchanged (3.58 uA in the low range, 35.7 uA in the
 high range, ``signoff sim signoff/churm.toml idd --corner tt``). At slow_cold
 the start-up bench settles within 101.4 us with a gain of 2.013 at the end,
 and the loop bench reads a phase margin of 55.9 deg or more.
+
+With both repairs, function_corners is met at every corner in the CI run of
+commit 24cb152 (``signoff run signoff/churm.toml``) and at every crossing
+(``make crossings``), and the row has left the pending list.

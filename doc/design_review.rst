@@ -8,8 +8,9 @@ simulation. The table keeps each finding, the fix that the design carries, and
 the run that now covers it. The first cut was reviewed in the same way, with
 its netlists and waveforms and a set of cases run at eight corners, and its
 findings are R8 to R14. Results are from ``signoff run signoff/churm.toml``
-(the whole circuit with churm_core from its extracted layout, the other cells
-from their schematic with estimated wire loads) unless the entry names a
+in the CI run of commit 24cb152 (the whole circuit with churm_core from its
+extracted layout, the other cells from their schematic with estimated wire
+loads) unless the entry names a
 ``signoff sim`` run, and give the worst of the three corners.
 
 .. list-table::
@@ -89,14 +90,20 @@ from their schematic with estimated wire loads) unless the entry names a
        also leak from D at power-up on fast_hot.
      - serious
      - Each plate is held at its D node by a buffer through a switch that
-       opens before the range switch closes (``churm_sink``). Leaving the high
-       range, VCASH fades over about 5 us and the DAC and VAR drive currents
-       fall over milliseconds (``churm_out``, ``churm_bias``).
-     - ``function_corners``: the sequence changes range both ways at 1 uA and
-       judges each change. 0 to 1: lowest 0.67 of the settled output, 0.02%
-       off after 20 us. 1 to 0: 0.3% off after 20 us, but the output dips to
-       0.45 (tt) and 0.47 (slow_cold) of its settled value, below the floor of
-       0.5, so the row is pending (design notes, three attempts).
+       opens before the range switch closes (``churm_sink``). Entering the
+       high range, VCASH joins D1 after a delay. Leaving it, the range
+       switches open at once, VCASH fades over about 5 us and the DAC and VAR
+       drive currents fall over milliseconds (``churm_out``, ``churm_sink``,
+       ``churm_bias``).
+     - ``function_corners``: 0 at every corner. The sequence changes range
+       both ways at 1 uA, with RANGE written through the control register,
+       and judges each change. 0 to 1: lowest 0.856 of the settled output
+       (slow_cold), 0.02% off after 20 us. 1 to 0: lowest 0.628 (fast_hot),
+       0.32% off after 20 us. The high segments now join 0.3 to 0.5 us after
+       RANGE rises, and the range switches open within about 0.3 us when it
+       falls (design notes, sections High segments joined too early at
+       slow_cold and Range switches left closed through the high-to-low
+       fade). ``make crossings`` meets the row at all five crossings.
    * - R9
      - Start-up overshoot: at slow_cold IOUT peaks at 3.6 times its settled
        value.
