@@ -11,7 +11,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, columns):
+def read_table(path, columns, names=False):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     rows = []
@@ -19,6 +19,10 @@ def read_table(path, columns):
         for number, line in enumerate(handle, 1):
             words = line.split()
             if not words or words[0].startswith(("#", "*")):
+                continue
+
+            # skip the column names that wrdata writes under wr_vecnames, first line only
+            if names and number == 1 and words[0][0] not in "0123456789+-.":
                 continue
             if len(words) != columns:
                 raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {columns}")

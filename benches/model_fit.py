@@ -8,6 +8,9 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
 BOLTZMANN_OVER_Q = 8.617333262e-5
 PARAMS_NAME = "churm_model_params.svh"
 
@@ -262,26 +265,11 @@ def fit_var(rows, specific=None):
 # reading sweeps
 
 def read_columns(path, count):
-    if not os.path.isfile(path):
-        raise FitError(f"{path}: missing")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words or not words[0][0] in "0123456789+-.":
-                continue
-            if len(words) != count:
-                raise FitError(f"{path}:{number}: {len(words)} columns, expected {count}")
-            try:
-                values = [float(w) for w in words]
-            except ValueError:
-                raise FitError(f"{path}:{number}: not a number: {line.strip()}")
-            if not all(math.isfinite(v) for v in values):
-                raise FitError(f"{path}:{number}: not finite: {line.strip()}")
-            rows.append(values)
-    if not rows:
-        raise FitError(f"{path}: no data")
-    return rows
+    # wrdata's first line holds the vector names; a comment line may stand instead
+    try:
+        return measure.read_table(path, count, names=True)
+    except measure.MeasureError as error:
+        raise FitError(str(error))
 
 
 def interpolate_gate(gates, currents, target):

@@ -31,25 +31,11 @@ class DatasheetError(Exception):
     pass
 
 
-def read_table(path, columns):
-    rows = []
-    if not os.path.exists(path):
-        raise DatasheetError(f"{path} is missing")
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words or words[0].startswith("#"):
-                continue
-
-            # skip the column names that wrdata puts on its first line
-            if not rows and not words[0][0].isdigit() and words[0][0] not in "+-.":
-                continue
-            if len(words) != columns:
-                raise DatasheetError(f"{path}: unexpected line '{line.strip()}'")
-            rows.append([float(word) for word in words])
-    if not rows:
-        raise DatasheetError(f"{path}: no data")
-    return rows
+def read_table(path, columns, names=False):
+    try:
+        return measure.read_table(path, columns, names)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error))
 
 
 def read_values(folder, benches=None):
@@ -272,7 +258,7 @@ def plot_gain_current(curves, out):
     # transistor points of the model bench, the same run as the fit
     for band in ("low", "high"):
         for code in (0, 8, 15):
-            rows = read_table(os.path.join(EXTRACTED, "spec", "model", "tt", "fit", f"whole_{band}_{code}.dat"), 3)
+            rows = read_table(os.path.join(EXTRACTED, "spec", "model", "tt", "fit", f"whole_{band}_{code}.dat"), 3, names=True)
             axes.semilogx([r[1] for r in rows], [r[2] / r[1] for r in rows], "o" if band == "low" else "s",
                           color="black", markersize=3,
                           label="transistors" if (band, code) == ("low", 0) else None)
