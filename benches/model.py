@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import model_fit  # noqa: E402
-from model_fit import Bench, FitError, read_columns, say  # noqa: E402
+from model_fit import Bench, FitError, pin_sources, read_columns, say  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "churm_model.sv")
@@ -31,16 +31,7 @@ def whole_deck(bench, level):
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vdd}}
 vddd vddd 0 {{vddd}}
-vc3 p3 0 {{b3*vddd}}
-vc2 p2 0 {{b2*vddd}}
-vc1 p1 0 {{b1*vddd}}
-vc0 p0 0 {{b0*vddd}}
-vrg pr 0 {{{drive}*vddd}}
-r3 p3 code3 1k
-r2 p2 code2 1k
-r1 p1 code1 1k
-r0 p0 code0 1k
-rr pr range 1k
+{pin_sources(drive)}
 * The ideal input current and its 100 V/I shunt follow the swept index, so
 * that one DC sweep steps through the seven currents.
 vx x 0 0

@@ -388,12 +388,9 @@ wrdata dup.dat iin i1 i2
     return bench.deck("Churm duplicator copies against input current", body)
 
 
-def pot_deck(bench, level, gate1, gate2):
-    drive = 1 if level == "high" else 0
-    body = f""".param b3=0 b2=0 b1=0 b0=0
-vdd vdd 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-vc3 p3 0 {{b3*vddd}}
+def pin_sources(drive):
+    # code and range pins at VDDD levels through 1 kOhm, code from b3 to b0
+    return f"""vc3 p3 0 {{b3*vddd}}
 vc2 p2 0 {{b2*vddd}}
 vc1 p1 0 {{b1*vddd}}
 vc0 p0 0 {{b0*vddd}}
@@ -403,6 +400,15 @@ r2 p2 code2 1k
 r1 p1 code1 1k
 r0 p0 code0 1k
 rr pr range 1k
+"""
+
+
+def pot_deck(bench, level, gate1, gate2):
+    drive = 1 if level == "high" else 0
+    body = f""".param b3=0 b2=0 b1=0 b0=0
+vdd vdd 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+{pin_sources(drive)}
 xls3 vdd vddd 0 code3 c3 c3b 0 vdd churm_ls
 xls2 vdd vddd 0 code2 c2 c2b vdd 0 churm_ls
 xls1 vdd vddd 0 code1 c1 c1b vdd 0 churm_ls
