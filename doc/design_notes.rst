@@ -359,6 +359,21 @@ high segments faded under the control of the loops instead of by a fixed
 ramp. Note also that the low range draws the high range's DAC and VAR drive
 current for up to 8 ms after the change.
 
+Control register stopped the function transient
+-----------------------------------------------
+
+With the control register driving CODE and RANGE through d_cosim, the function
+bench at tt stopped on "Timestep too small" at the first pin edge (450 us, on
+the RANGE shifter node) with the d_cosim output delay at its default of 1 ns,
+and again at 0.5 ns. At 0.1 ns and 0.2 ns it ran. The cause was not found; a
+coincidence of the delayed edge with ngspice's first step after the clock edge
+is suspected but was not confirmed. The deck uses 0.1 ns, and each write is
+placed so that the pin edge starts at the time that the bench expects. A
+free-running 50 MHz bus clock made the 10 ms transient about seventy times
+slower, so the clock runs in three-cycle bursts around each write. Both were
+seen at tt only; the CI run of commit 24cb152 then ran the bench at all three
+corners without a time-step stop.
+
 High segments joined too early at slow_cold
 -------------------------------------------
 
