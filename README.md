@@ -236,10 +236,12 @@ means that every failure is on the pending list.
 
 `.ci/run` installs what the checks use (make from Debian, pytest and klayout
 from PyPI), checks for the tools above and the PDK, prints the pending list and
-calls `make check`. On a clean clone of commit 24cb152 with an empty HOME
+calls `make check`. On a clean clone with an empty HOME
 (`env -i PATH=$PATH HOME= CI=true PDK_ROOT=/opt/pdk bash .ci/run`) it printed
-SIGNOFF PASS for both `signoff/churm.toml` and `signoff/churm_core.toml`, and
-took 11 min 55 s on 8 cores.
+SIGNOFF PASS for both `signoff/churm.toml` and `signoff/churm_core.toml` on
+commit 24cb152 in 11 min 55 s, and again on commit 0980977 in 11 min 41 s on
+8 cores, with the same figures (the later commits change the model scripts'
+file reader, their deck text and the documents).
 
 ## Open items
 
