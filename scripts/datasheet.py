@@ -158,6 +158,12 @@ def write_rows(rows, schematic, extracted, model, out):
             if bench in NO_TRANSISTORS and view == "schematic":
                 cells.append("no transistors")
                 continue
+
+            # a corner that left no value is a run that broke, not a pass
+            seen = {where.split()[0].rstrip(",") for where, _, _ in values}
+            missing = set(row.get("corners", CORNERS)) - seen
+            if missing:
+                raise DatasheetError(f"{name}, {view}: no value at {', '.join(sorted(missing))}")
             value, where = describe(values, row)
             verdict = status(values, row)
             text = value if not where else f"{value} ({where})"
