@@ -7,12 +7,13 @@ JOBS ?= 4
 MODEL_PARAMS ?= build/signoff/churm.sim.logic/spec/logic/tt/churm_model_params.svh
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test check cosim datasheet schematic layout layout-png rules crossings logic flow model-sweep
+.PHONY: all sim test check cosim datasheet schematic layout layout-png rules crossings logic flow model-sweep kit-wide-metal
 
 all:
 	@echo "Churm is hand-written SPICE; make cosim builds the control register for the function bench, and make sim or make check runs the benches."
 
-sim: cosim
+# the configuration reads the drawn core and the d_cosim library
+sim: layout cosim
 	python3 scripts/sim_table.py $(CONFIG) tt $(BENCHES)
 
 test:
@@ -70,6 +71,10 @@ flow:
 	python3 scripts/flow.py
 
 # model gain against current at every code, fitted at the typical corner
-model-sweep:
+model-sweep: layout
 	signoff sim $(CONFIG) model --corner tt
 	python3 scripts/model_sweep.py build/signoff/churm.sim.model/spec/model/tt build/model_sweep.csv
+
+# the kit's own deck on the wide TopMetal2 cases of tests/cases
+kit-wide-metal:
+	python3 scripts/kit_wide_metal.py

@@ -303,17 +303,38 @@ def plot_bandwidth(out):
 
 
 def plot_startup(out):
-    figure, axes = plt.subplots(figsize=SIZE)
-    for case, color in (("fast", "tab:blue"), ("slow", "tab:green"), ("late", "tab:orange")):
-        rows = read_table(os.path.join(EXTRACTED, "spec", "startup", "tt", f"startup_{case}.dat"), 5)
-        axes.plot([r[0] * 1e3 for r in rows], [r[2] / rows[-1][2] for r in rows], color=color,
-                  label={"fast": "VDD in 10 us", "slow": "VDD in 1 ms", "late": "VDDD 100 us after VDD"}[case])
+    figure, panes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    cases = (
+        (panes[0], "fast", "tab:blue", "VDD in 10 us"),
+        (panes[0], "slow", "tab:green", "VDD in 1 ms"),
+        (panes[0], "late", "tab:orange", "VDDD 100 us after VDD"),
+        (panes[1], "dip0_10u", "tab:blue", "dip to 0 V, 10 us"),
+        (panes[1], "dip1.0_10u", "tab:green", "dip to 1.0 V, 10 us"),
+        (panes[1], "dip1.8_10u", "tab:orange", "dip to 1.8 V, 10 us"),
+    )
 
-    # clip the ramp's displacement spikes, which the text gives as peak ratios
-    axes.set_ylim(-0.1, 2)
-    axes.set_xlabel("time (ms)")
-    axes.set_ylabel("IOUT / final IOUT")
-    save(figure, axes, out)
+    # whole excursion, with each case's peak after the last supply at 90%
+    for axes, case, color, label in cases:
+        rows = read_table(os.path.join(EXTRACTED, "spec", "startup", "tt", f"startup_{case}.dat"), 5)
+        time = [r[0] for r in rows]
+        try:
+            ready = max(measure.last_rise(time, [r[3] for r in rows]), measure.last_rise(time, [r[4] for r in rows]))
+            peak = measure.peak_ratio(time, [r[2] for r in rows], ready)
+        except measure.MeasureError as failure:
+            raise DatasheetError(f"startup {case} at tt: {failure}")
+        axes.plot([t * 1e3 for t in time], [r[2] / rows[-1][2] for r in rows], color=color,
+                  label=f"{label}, peak {peak:.2f}")
+    panes[0].set_ylabel("IOUT / final IOUT")
+    panes[0].set_title("power-up", fontsize=8)
+    panes[1].set_title("brown-out", fontsize=8)
+    for axes in panes:
+        axes.set_xlabel("time (ms)")
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+    print(f"wrote {out}", flush=True)
 
 
 def plot_range_change(out):
