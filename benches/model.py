@@ -20,7 +20,7 @@ CURRENTS = {
     "high": [1e-6, 2e-6, 5e-6, 1e-5, 2e-5, 3e-5, 5e-5],
 }
 MAIN_CODE = 8
-EXTRA_CODES = [0, 15]
+CODES = [0, 4, 8, 12, 15]
 
 
 def whole_deck(bench, level):
@@ -47,7 +47,7 @@ cload ld 0 2p
 set wr_singlescale
 set wr_vecnames
 """
-    for code in [MAIN_CODE] + EXTRA_CODES:
+    for code in CODES:
         bits = model_fit.code_bits(code)
         body += f"""alterparam b3={bits[3]}
 alterparam b2={bits[2]}
@@ -66,7 +66,7 @@ wrdata whole_{level}_{code}.dat pin_current load_current
 def circuit_points(bench):
     points = []
     for level in ("low", "high"):
-        for code in [MAIN_CODE] + EXTRA_CODES:
+        for code in CODES:
             rows = read_columns(os.path.join(bench.work, f"whole_{level}_{code}.dat"), 3)
             if len(rows) != len(CURRENTS[level]):
                 raise FitError(f"whole_{level}_{code}: {len(rows)} points, "
@@ -159,9 +159,9 @@ def main():
             raise FitError(f"the fit exited with {result.returncode}")
         bench = Bench()
 
-        say(f"simulating the whole circuit at codes {MAIN_CODE}, "
-            + " and ".join(str(c) for c in EXTRA_CODES) + ", seven currents per range")
-        bench.run_pair([(f"whole_{level}", whole_deck(bench, level)) for level in ("low", "high")])
+        say("simulating the whole circuit at codes " + ", ".join(str(c) for c in CODES)
+            + ", seven currents per range")
+        bench.run_all([(f"whole_{level}", whole_deck(bench, level)) for level in ("low", "high")])
         points = circuit_points(bench)
 
         results = simulate_model(bench, points)
@@ -172,11 +172,26 @@ def main():
             say(f"{point['level']:<7} {point['code']:>4}  {point['iin']:.4e}  {point['gain']:.4f}   "
                 f"{gains[0]:.4f}   {gains[1]:.4f}")
 
+        # worst error at each code, in both simulators
+        say("range   code  worst error (%), icarus   verilator")
+        for level in ("low", "high"):
+            subset = [k for k, p in enumerate(points) if p["level"] == level]
+            for code in CODES:
+                worst = [worst_error_pct([points[k] for k in subset],
+                                         [results[s][k] for k in subset], code)
+                         for s in ("icarus", "verilator")]
+                say(f"{level:<7} {code:>4}  {worst[0]:8.3f}   {worst[1]:8.3f}")
+
+        # code 8 is the figure of the agreement row
         for simulator in ("icarus", "verilator"):
             print(f"gain_err_pct = {worst_error_pct(points, results[simulator], MAIN_CODE):.4g}")
         for simulator in ("icarus", "verilator"):
-            for code in EXTRA_CODES:
-                print(f"code{code}_err_pct = {worst_error_pct(points, results[simulator], code):.4g}")
+            worst = max(worst_error_pct(points, results[simulator], code) for code in CODES)
+            print(f"gain_err_codes_pct = {worst:.4g}")
+        for simulator in ("icarus", "verilator"):
+            for code in CODES:
+                if code != MAIN_CODE:
+                    print(f"code{code}_err_pct = {worst_error_pct(points, results[simulator], code):.4g}")
         spread = max(abs(a / b - 1) for a, b in zip(results["icarus"], results["verilator"]))
         print(f"simulator_spread_pct = {100 * spread:.3g}")
         sys.stdout.flush()

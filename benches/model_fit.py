@@ -8,22 +8,31 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+from scipy import optimize
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 PARAMS_NAME = "churm_model_params.svh"
 
-# Currents each device sees in its range, with margin for codes 0 to 15
-CORE_WINDOWS = {
-    "low": (1e-9, 4e-6),
-    "high": (1e-9, 2e-4),
+# Input currents of each range
+RANGES = {
+    "low": (10e-9, 1e-6),
+    "high": (1e-6, 50e-6),
 }
 
-# Drain nodes sit one follower VGS above their gate in the circuit
-DRAIN_ABOVE_GATE = 0.62
+# Fit margin on the currents each device carries
+WINDOW_MARGIN = 1.5
 
-# Reference levels of the flatness rows, where the tap is measured
+# Follower fit span, the diode gates of both ranges and more
+FOLLOWER_GATES = (0.15, 0.85)
+
+# Drop of the cascode gates in the second core sweep, beyond code 15's
+CASCODE_SHIFT = -0.1
+
+# Reference levels of the flatness rows
 TAP_LEVELS = {"low": 100e-9, "high": 10e-6}
 
 
@@ -35,78 +44,41 @@ def say(text):
     print(text, flush=True)
 
 
-# numerics
-
-def softplus(x):
-    if x > 0:
-        return x + math.log1p(math.exp(-x))
-    return math.log1p(math.exp(x))
-
-
-def solve_linear(matrix, vector):
-    size = len(vector)
-    rows = [list(row) + [vector[k]] for k, row in enumerate(matrix)]
-    for col in range(size):
-        pivot = max(range(col, size), key=lambda r: abs(rows[r][col]))
-        if abs(rows[pivot][col]) < 1e-300:
-            raise FitError("singular system in the fit")
-        rows[col], rows[pivot] = rows[pivot], rows[col]
-        for r in range(size):
-            if r != col:
-                factor = rows[r][col] / rows[col][col]
-                for c in range(col, size + 1):
-                    rows[r][c] -= factor * rows[col][c]
-    return [rows[k][size] / rows[k][k] for k in range(size)]
+def core_window(level, device):
+    """Currents a segment carries in its range: M3 up to four times the input."""
+    lowest, highest = RANGES[level]
+    if device == "M3":
+        highest *= 4
+    return lowest / WINDOW_MARGIN, highest * WINDOW_MARGIN
 
 
-def least_squares(residuals, start, iterations=400):
-    """Levenberg-Marquardt on a residual function, numeric Jacobian."""
-    params = list(start)
-    current = residuals(params)
-    cost = sum(x * x for x in current)
-    damping = 1e-3
-    for _ in range(iterations):
-        jacobian = []
-        for k in range(len(params)):
-            step = 1e-6 * max(abs(params[k]), 1e-3)
-            moved = list(params)
-            moved[k] += step
-            jacobian.append([(b - a) / step for a, b in zip(current, residuals(moved))])
-        size = len(params)
-        normal = [[sum(x * y for x, y in zip(jacobian[i], jacobian[j])) for j in range(size)]
-                  for i in range(size)]
-        gradient = [sum(x * y for x, y in zip(jacobian[i], current)) for i in range(size)]
-        while True:
-            damped = [[normal[i][j] * (1 + damping if i == j else 1) for j in range(size)]
-                      for i in range(size)]
-            try:
-                delta = solve_linear(damped, [-g for g in gradient])
-            except FitError:
-                delta = None
-            if delta is not None:
-                trial = [p + d for p, d in zip(params, delta)]
-                trial_residuals = residuals(trial)
-                trial_cost = sum(x * x for x in trial_residuals)
-                if trial_cost < cost:
-                    gain = cost - trial_cost
-                    params, current, cost = trial, trial_residuals, trial_cost
-                    damping = max(damping / 3, 1e-12)
-                    break
-            damping *= 4
-            if damping > 1e12:
-                return params, cost
-        if gain < 1e-14 * max(cost, 1e-30):
-            break
-    return params, cost
+def tap_levels(level):
+    # both ends of the range and the flatness reference between them
+    lowest, highest = RANGES[level]
+    return [lowest, TAP_LEVELS[level], highest]
+
+
+def fit_least_squares(residuals, start, lower=None, upper=None):
+    lower = -np.inf if lower is None else lower
+    upper = np.inf if upper is None else upper
+    result = optimize.least_squares(residuals, np.asarray(start, dtype=float),
+                                    bounds=(lower, upper), method="trf", x_scale="jac",
+                                    xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=4000)
+    if not np.all(np.isfinite(result.x)):
+        raise FitError("the fit left the finite numbers")
+    return result.x, float(np.sum(result.fun ** 2))
 
 
 # EKV channel
 
+def softplus(x):
+    return np.logaddexp(0.0, x)
+
+
 def pinch_off(gate, vt0, gamma, phi):
-    shifted = gate - vt0 + phi + gamma * math.sqrt(phi)
-    if shifted <= 0:
-        return shifted - phi
-    return shifted - phi - gamma * (math.sqrt(shifted + gamma * gamma / 4) - gamma / 2)
+    shifted = gate - vt0 + phi + gamma * np.sqrt(phi)
+    root = np.sqrt(np.maximum(shifted, 0.0) + gamma * gamma / 4)
+    return np.where(shifted <= 0, shifted - phi, shifted - phi - gamma * (root - gamma / 2))
 
 
 def channel_current(gate, segment, thermal):
@@ -117,60 +89,101 @@ def channel_current(gate, segment, thermal):
 
 def slope_factor(gate, segment):
     _, vt0, gamma, phi, _ = segment
-    return 1 + gamma / (2 * math.sqrt(max(pinch_off(gate, vt0, gamma, phi) + phi, 1e-6)))
+    return 1 + gamma / (2 * np.sqrt(max(float(pinch_off(gate, vt0, gamma, phi)) + phi, 1e-6)))
 
 
 def window_points(gates, currents, low, high):
-    points = [(v, i) for v, i in zip(gates, currents) if low <= i <= high]
-    if len(points) < 8:
-        raise FitError(f"only {len(points)} sweep points between {low:.3g} A and {high:.3g} A")
-    return points
+    gates = np.asarray(gates, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    inside = (currents >= low) & (currents <= high)
+    if np.count_nonzero(inside) < 8:
+        raise FitError(f"only {np.count_nonzero(inside)} sweep points between "
+                       f"{low:.3g} A and {high:.3g} A")
+    return gates[inside], currents[inside]
 
 
-def start_from_gm_over_id(points, thermal):
+def start_from_gm_over_id(gates, currents, thermal):
     # the weak-inversion plateau gives n, the fall to 0.63 of it gives IC = 1
-    slopes = []
-    for (v0, i0), (v1, i1) in zip(points, points[1:]):
-        slopes.append(((v0 + v1) / 2, math.sqrt(i0 * i1), math.log(i1 / i0) / (v1 - v0)))
-    top = max(range(len(slopes)), key=lambda k: slopes[k][2])
-    peak = slopes[top][2]
+    middles = (gates[1:] + gates[:-1]) / 2
+    levels = np.sqrt(currents[1:] * currents[:-1])
+    slopes = np.log(currents[1:] / currents[:-1]) / (gates[1:] - gates[:-1])
+    top = int(np.argmax(slopes))
+    peak = slopes[top]
     if peak <= 0:
         raise FitError("current does not rise with gate voltage")
     slope = 1 / (peak * thermal)
-    gate, current = next(((v, i) for v, i, g in slopes[top:] if g < 0.632 * peak),
-                         slopes[-1][:2])
-    return current, slope, gate - 1.083 * slope * thermal
+    fallen = np.nonzero(slopes[top:] < 0.632 * peak)[0]
+    k = top + fallen[0] if len(fallen) else len(slopes) - 1
+    return levels[k], slope, middles[k] - 1.083 * slope * thermal
 
 
 def fit_segment(gates, currents, thermal, low, high):
     """EKV fit of one diode segment: specific current, VT0, gamma, phi and theta."""
-    points = window_points(gates, currents, low, high)
-    specific, slope, vt0 = start_from_gm_over_id(points, thermal)
+    gates, currents = window_points(gates, currents, low, high)
+    specific, slope, vt0 = start_from_gm_over_id(gates, currents, thermal)
 
     def residuals(p):
-        if p[4] < 0:
-            return [10.0] * len(points)
-        segment = (math.exp(p[0]), p[1], math.exp(p[2]), math.exp(p[3]), p[4])
-        return [math.log(channel_current(v, segment, thermal) / i) for v, i in points]
+        segment = (np.exp(p[0]), p[1], np.exp(p[2]), np.exp(p[3]), p[4])
+        return np.log(channel_current(gates, segment, thermal) / currents)
 
     # start without mobility reduction from a few values of phi
     best = None
     for phi in (0.1, 0.3, 0.6, 1.0):
-        gamma = 2 * max(slope - 1, 0.05) * math.sqrt(phi)
-        start = [math.log(specific), vt0, math.log(gamma), math.log(phi)]
-        params, cost = least_squares(lambda p: residuals(p + [0.0]), start)
+        gamma = 2 * max(slope - 1, 0.05) * np.sqrt(phi)
+        start = [np.log(specific), vt0, np.log(gamma), np.log(phi), 0.0]
+        params, cost = fit_least_squares(residuals, start,
+                                         lower=[-np.inf, -np.inf, -np.inf, -np.inf, 0.0])
         if best is None or cost < best[1]:
             best = (params, cost)
-    params, cost = least_squares(residuals, best[0] + [0.0])
-    segment = (math.exp(params[0]), params[1], math.exp(params[2]), math.exp(params[3]), params[4])
-    return segment, math.sqrt(cost / len(points))
+    params, cost = best
+    segment = (float(np.exp(params[0])), float(params[1]), float(np.exp(params[2])),
+               float(np.exp(params[3])), float(params[4]))
+    return segment, float(np.sqrt(cost / len(gates)))
 
 
 def fit_floor(gates, currents, segment, thermal):
     # off-current at VGS = 0 that the channel fit does not explain
-    if not gates or abs(gates[0]) > 1e-9:
+    if not len(gates) or abs(gates[0]) > 1e-9:
         raise FitError("the core sweep does not start at VGS = 0")
-    return max(currents[0] - channel_current(0.0, segment, thermal), 0.0)
+    return max(float(currents[0] - channel_current(0.0, segment, thermal)), 0.0)
+
+
+# follower and output cascode
+
+def fit_follower(gates, drains):
+    """Follower VGS against its source, D - G = v0 + v1 G + v2 G^2."""
+    gates = np.asarray(gates, dtype=float)
+    drains = np.asarray(drains, dtype=float)
+    inside = (gates >= FOLLOWER_GATES[0]) & (gates <= FOLLOWER_GATES[1])
+    if np.count_nonzero(inside) < 8:
+        raise FitError(f"only {np.count_nonzero(inside)} follower points between "
+                       f"{FOLLOWER_GATES[0]} V and {FOLLOWER_GATES[1]} V")
+    x = gates[inside]
+    y = drains[inside] - x
+    curve, slope, offset = np.polyfit(x, y, 2)
+    rms = float(np.sqrt(np.mean((np.polyval([curve, slope, offset], x) - y) ** 2)))
+    return (float(offset), float(slope), float(curve)), rms
+
+
+def follower_voltage(gate, follower):
+    offset, slope, curve = follower
+    return offset + slope * gate + curve * gate * gate
+
+
+def fit_cascode_voltage(currents, shifted, shift, low, high):
+    """Cascode-gate voltage that changes a segment's current by e, from two cascode gates."""
+    currents = np.asarray(currents, dtype=float)
+    shifted = np.asarray(shifted, dtype=float)
+    inside = (currents >= low) & (currents <= high) & (shifted > 0)
+    if np.count_nonzero(inside) < 8:
+        raise FitError(f"only {np.count_nonzero(inside)} shifted-cascode points between "
+                       f"{low:.3g} A and {high:.3g} A")
+    change = np.log(shifted[inside] / currents[inside])
+    if np.mean(change) * shift <= 0:
+        raise FitError("the current does not follow its cascode gate")
+    voltage = shift * len(change) / np.sum(change)
+    rms = float(np.sqrt(np.mean((change - shift / voltage) ** 2)))
+    return float(voltage), rms
 
 
 # duplicator
@@ -179,18 +192,15 @@ def fit_copy(inputs, outputs):
     """Copy ratio and offset, least squares on the relative error."""
     if len(inputs) != len(outputs) or len(inputs) < 2:
         raise FitError("duplicator sweep has too few points")
-    sxx = sum(1.0 for _ in inputs)
-    sx = sum(1 / i for i in inputs)
-    sxy = sum(o / i for i, o in zip(inputs, outputs))
-    syy = sum(1 / (i * i) for i in inputs)
-    sy = sum(o / (i * i) for i, o in zip(inputs, outputs))
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+
     # minimise sum((k + c/i - o/i)^2)
-    det = sxx * syy - sx * sx
-    if abs(det) < 1e-300:
+    matrix = np.column_stack([np.ones_like(inputs), 1 / inputs])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, outputs / inputs, rcond=None)
+    if rank < 2:
         raise FitError("duplicator sweep is degenerate")
-    ratio = (sxy * syy - sx * sy) / det
-    offset = (sxx * sy - sx * sxy) / det
-    return ratio, offset
+    return float(solution[0]), float(solution[1])
 
 
 # DAC and potentiometer
@@ -204,19 +214,21 @@ def fit_dac(rows):
 
     rows are (code, ICTRL1, ICTRL2). Group b goes to ICTRL2 when its bit is
     set and to ICTRL1 otherwise; the always-on unit always goes to ICTRL1."""
-    equations = []
+    matrix = []
+    values = []
     for code, first, second in rows:
         bits = code_bits(code)
-        equations.append(([1.0] + [1.0 - b for b in bits], first))
-        equations.append(([0.0] + [float(b) for b in bits], second))
-    size = 5
-    normal = [[sum(e[0][i] * e[0][j] for e in equations) for j in range(size)] for i in range(size)]
-    right = [sum(e[0][i] * e[1] for e in equations) for i in range(size)]
-    groups = solve_linear(normal, right)
-    unit = sum(groups) / 16
+        matrix.append([1.0] + [1.0 - b for b in bits])
+        values.append(first)
+        matrix.append([0.0] + [float(b) for b in bits])
+        values.append(second)
+    groups, _, rank, _ = np.linalg.lstsq(np.array(matrix), np.array(values), rcond=None)
+    if rank < 5:
+        raise FitError("the DAC sweep does not separate the five groups")
+    unit = float(np.sum(groups)) / 16
     if unit <= 0:
         raise FitError("DAC unit current is not positive")
-    return unit, [g / unit for g in groups]
+    return unit, [float(g) / unit for g in groups]
 
 
 def dac_currents(code, unit, weights):
@@ -226,40 +238,83 @@ def dac_currents(code, unit, weights):
     return first, second
 
 
-def var_conductance(control, specific, power):
-    """Relative conductance of one VAR against its control current."""
+def ekv(x):
+    # forward current of an EKV channel, x = (VP - V) / UT
+    return softplus(x / 2) ** 2
+
+
+def var_current(control, low_end, high_end, thermal):
+    """Current of one VAR from its high end to its low end, in units of its IS.
+
+    Each VAR is two equal halves in series whose common gate is set by the
+    replica diode: it carries the control current with its source at the
+    middle node, so F(VP - MID) = control. Equal currents in both halves give
+    F(VP - low end) + F(VP - high end) = 2 control."""
     if control <= 0:
         return 0.0
-    ratio = control / specific
-    root = math.sqrt(ratio)
-    return root * (1 - math.exp(-root)) * ratio ** (power - 1)
+    drop = (high_end - low_end) / thermal
+
+    def balance(x):
+        return float(ekv(x) + ekv(x - drop)) - 2 * control
+
+    lowest = -80.0 + min(drop, 0.0)
+    highest = 80.0 + 4 * math.sqrt(control) + max(drop, 0.0)
+    x = optimize.brentq(balance, lowest, highest, xtol=1e-12, rtol=1e-14)
+    return float(ekv(x)) - control
 
 
-def tap(first, second, specific, power, balance):
-    g1 = var_conductance(first, specific, power)
-    g2 = balance * var_conductance(second, specific, power)
-    if g1 + g2 <= 0:
-        raise FitError("both VARs are off")
-    return g2 / (g1 + g2)
+def potentiometer_tap(gate1, gate2, first, second, thermal):
+    """Tap a of the potentiometer for control currents in units of the VAR's IS."""
+    if second <= 0:
+        return 0.0
+    if first <= 0:
+        return 1.0
+    if gate1 == gate2:
+        raise FitError("the potentiometer has no voltage across it")
+
+    def mismatch(gate):
+        return var_current(first, gate1, gate, thermal) - var_current(second, gate, gate2, thermal)
+
+    gate = optimize.brentq(mismatch, min(gate1, gate2), max(gate1, gate2), xtol=1e-13)
+    return (gate - gate1) / (gate2 - gate1)
 
 
-def fit_var(rows, specific=None):
-    """Fit the VAR law to (ICTRL1, ICTRL2, a) rows; with specific given, only
-    the power and the balance are free."""
-    rows = [r for r in rows if r[0] > 0 and r[1] > 0]
-    if len(rows) < 4:
+def var_controls(first, second, specific, balance, power):
+    """Replica diode drives of both VARs in units of the VAR's IS.
+
+    The replica diode is saturated at a VDS of one VGS, the VAR halves are
+    not, so the replica carries its current at a slightly different pinch-off
+    than a VAR half would: the power accounts for that."""
+    return ((first / specific) ** power if first > 0 else 0.0,
+            (balance * second / specific) ** power if second > 0 else 0.0)
+
+
+def fit_var(rows, thermal):
+    """VAR specific current and power, and the balance of each range, from tap points.
+
+    rows are (range, G1, G2, ICTRL1, ICTRL2, a); the balance scales ICTRL2."""
+    levels = sorted({r[0] for r in rows})
+    if len(rows) < 6 * len(levels):
         raise FitError("too few tap points for the VAR law")
-    if specific is None:
-        def residuals(p):
-            return [tap(i1, i2, math.exp(p[0]), p[1], p[2]) - a for i1, i2, a in rows]
-        scale = max(max(r[0], r[1]) for r in rows)
-        params, cost = least_squares(residuals, [math.log(scale), 1.0, 1.0])
-        return math.exp(params[0]), params[1], params[2], math.sqrt(cost / len(rows))
+    count = len(levels)
 
     def residuals(p):
-        return [tap(i1, i2, specific, p[0], p[1]) - a for i1, i2, a in rows]
-    params, cost = least_squares(residuals, [1.0, 1.0])
-    return specific, params[0], params[1], math.sqrt(cost / len(rows))
+        specific = np.exp(p[0])
+        out = []
+        for level, gate1, gate2, first, second, measured in rows:
+            balance = p[2 + levels.index(level)]
+            controls = var_controls(first, second, specific, balance, p[1])
+            out.append(potentiometer_tap(gate1, gate2, *controls, thermal) - measured)
+        return np.array(out)
+
+    control = max(max(r[3], r[4]) for r in rows)
+    start = [np.log(control), 1.0, *[1.0] * count]
+    lower = [-np.inf, 0.5, *[0.5] * count]
+    upper = [np.inf, 2.0, *[2.0] * count]
+    params, cost = fit_least_squares(residuals, start, lower, upper)
+    balances = {level: float(params[2 + k]) for k, level in enumerate(levels)}
+    return (float(np.exp(params[0])), float(params[1]), balances,
+            float(np.sqrt(cost / len(rows))))
 
 
 # reading sweeps
@@ -328,7 +383,7 @@ class Bench:
                 raise FitError(f"{name}: '{marker.strip()}' in {log}")
         return log
 
-    def run_pair(self, decks):
+    def run_all(self, decks):
         # two ngspice processes at most
         with ThreadPoolExecutor(max_workers=2) as pool:
             return list(pool.map(lambda item: self.run(*item), decks))
@@ -336,18 +391,60 @@ class Bench:
 
 # block decks
 
-def core_deck(bench):
-    body = f""".param rng=0
+def follower_source(node, gate, side, shift=""):
+    # drain one follower VGS above the gate, with the fitted body effect
+    return (f"b{node} {node}s 0 V = v({gate}) + {{f{side}v0}} + {{f{side}v1}} * v({gate})"
+            f" + {{f{side}v2}} * v({gate}) * v({gate}){shift}\n")
+
+
+def follower_params(fit, level):
+    lines = ""
+    for side in (1, 2):
+        for k, value in enumerate(fit["follower"][level][side]):
+            lines += f"alterparam f{side}v{k}={value:.9e}\n"
+    return lines
+
+
+def follower_deck(bench):
+    body = """.param rng=0
+vdd vdd 0 {vdd}
+vrng rng 0 {rng*vdd}
+vrngb rngb 0 {(1-rng)*vdd}
+vibd ibd 0 1.0
+vibv1 ibv1 0 1.0
+vibv2 ibv2 0 1.0
+xbias vdd 0 rng rngb ibs ibd ibv1 ibv2 churm_bias
+xsink vdd 0 ibs rng rngb g1 g2 d1 d2 churm_sink
+* VARs and high cascodes off, drains and follower gates on the swept source
+vd d 0 0
+vd1 d d1 0
+vd2 d d2 0
+xcore vdd 0 d1 d2 d1 d2 g1 g2 gx mid1 mid2 0 0 d1 0 odl odh churm_core
+.control
+set wr_singlescale
+set wr_vecnames
+"""
+    for name, level in (("low", 0), ("high", 1)):
+        body += f"""alterparam rng={level}
+reset
+dc vd 0.2 2.0 0.01
+wrdata follower_{name}.dat v(g1) v(g2)
+"""
+    body += ".endc\n"
+    return bench.deck("Churm followers on their sinks", body)
+
+
+def core_deck(bench, fit):
+    body = f""".param rng=0 shift=0
+.param f1v0=0 f1v1=0 f1v2=0 f2v0=0 f2v1=0 f2v2=0
 vdd vdd 0 {{vdd}}
 vrng rng 0 {{rng*vdd}}
 vrngb rngb 0 {{(1-rng)*vdd}}
 vibs ibs 0 0.5
 vg g 0 0
 vd1 d1 d1s 0
-bd1 d1s 0 V = v(g) + {DRAIN_ABOVE_GATE}
-vd2 d2 d2s 0
-bd2 d2s 0 V = v(g) + {DRAIN_ABOVE_GATE}
-viout iout 0 {{vdd - 0.9}}
+{follower_source("d1", "g", 1, " + {shift}")}vd2 d2 d2s 0
+{follower_source("d2", "g", 2, " + {shift}")}viout iout 0 {{vdd - 0.9}}
 * followers and VARs off, every gate on the swept source
 xcore vdd 0 d1 d2 0 0 g g g mid1 mid2 0 0 d1 vcash odl odh churm_core
 xout vdd 0 rng rngb ibs d1 odl odh iout vcash churm_out
@@ -356,13 +453,15 @@ set wr_singlescale
 set wr_vecnames
 """
     for name, level in (("low", 0), ("high", 1)):
-        body += f"""alterparam rng={level}
-reset
+        for suffix, shift in (("", 0.0), ("_shifted", CASCODE_SHIFT)):
+            body += f"""alterparam rng={level}
+alterparam shift={shift}
+{follower_params(fit, name)}reset
 dc vg 0 1.0 0.0025
 let i1 = -i(vd1)
 let i2 = -i(vd2)
 let i3 = -i(viout)
-wrdata core_{name}.dat i1 i2 i3
+wrdata core_{name}{suffix}.dat i1 i2 i3
 """
     body += ".endc\n"
     return bench.deck("Churm core segments against gate voltage", body)
@@ -403,8 +502,11 @@ rr pr range 1k
 """
 
 
-def pot_deck(bench, level, gate1, gate2):
+def pot_deck(bench, fit, level, index, gate1, gate2):
     drive = 1 if level == "high" else 0
+    drain1 = gate1 + follower_voltage(gate1, fit["follower"][level][1])
+    drain2 = gate2 + follower_voltage(gate2, fit["follower"][level][2])
+    name = f"pot_{level}_{index}"
     body = f""".param b3=0 b2=0 b1=0 b0=0
 vdd vdd 0 {{vdd}}
 vddd vddd 0 {{vddd}}
@@ -426,10 +528,10 @@ xvc2 vdd 0 mid2 vr2 ibv2 sense2 g2 churm_varctl
 xcore vdd 0 d1 d2 0 0 g1 g2 gx mid1 mid2 vr1 vr2 d1 0 d1 d1 churm_core
 vg1 g1 0 {gate1:.6f}
 vg2 g2 0 {gate2:.6f}
-vd1 d1 0 {gate1 + DRAIN_ABOVE_GATE:.6f}
-vd2 d2 0 {gate2 + DRAIN_ABOVE_GATE:.6f}
+vd1 d1 0 {drain1:.6f}
+vd2 d2 0 {drain2:.6f}
 .control
-echo "# code, a, ICTRL1, ICTRL2" > pot_{level}.dat
+echo "# code, G1, G2, GX, ICTRL1, ICTRL2" > {name}.dat
 """
     for code in range(16):
         bits = code_bits(code)
@@ -439,13 +541,12 @@ alterparam b1={bits[1]}
 alterparam b0={bits[0]}
 reset
 op
-let a = (v(gx) - v(g1)) / (v(g2) - v(g1))
 let first = i(vp1)
 let second = i(vp2)
-echo "{code} $&a $&first $&second" >> pot_{level}.dat
+echo "{code} $&v(g1) $&v(g2) $&v(gx) $&first $&second" >> {name}.dat
 """
     body += ".endc\n"
-    return bench.deck(f"Churm potentiometer and DAC, {level} range", body)
+    return bench.deck(f"Churm potentiometer and DAC, {level} range, level {index}", body)
 
 
 # parameter file
@@ -474,6 +575,15 @@ def format_params(bench, fit):
             lines.append(f"localparam real {name}_THETA = {theta:.9e};")
         for level, tag in (("low", "LOW"), ("high", "HIGH")):
             lines.append(f"localparam real {device}_FLOOR_{tag} = {fit['floor'][device][level]:.9e};")
+    lines += ["", "// follower VGS of D1 over G1, and the cascode-gate voltages of M2 and M3"]
+    for level, tag in (("low", "LOW"), ("high", "HIGH")):
+        offset, slope, curve = fit["follower"][level][1]
+        lines.append(f"localparam real FOLLOWER_OFFSET_{tag} = {offset:.9e};")
+        lines.append(f"localparam real FOLLOWER_SLOPE_{tag} = {slope:.9e};")
+        lines.append(f"localparam real FOLLOWER_CURVE_{tag} = {curve:.9e};")
+        for device in ("M2", "M3"):
+            lines.append(f"localparam real {device}_CASCODE_VOLTAGE_{tag} = "
+                         f"{fit['cascode'][level][device]:.9e};")
     lines += ["", "// DAC unit current and group weights"]
     unit_low, weights = fit["dac"]["low"]
     unit_high, _ = fit["dac"]["high"]
@@ -481,40 +591,53 @@ def format_params(bench, fit):
     lines.append(f"localparam real DAC_UNIT_HIGH = {unit_high:.9e};")
     for name, weight in zip(("ON", "BIT0", "BIT1", "BIT2", "BIT3"), fit["dac_weights"]):
         lines.append(f"localparam real DAC_WEIGHT_{name} = {weight:.9e};")
-    lines += ["", "// VAR conductance law"]
-    lines.append(f"localparam real VAR_IS = {fit['var']['high'][0]:.9e};")
+    lines += ["", "// VAR specific current, replica power and balance of ICTRL2"]
+    lines.append(f"localparam real VAR_IS = {fit['var']['specific']:.9e};")
+    lines.append(f"localparam real VAR_POWER = {fit['var']['power']:.9e};")
     for level, tag in (("low", "LOW"), ("high", "HIGH")):
-        _, power, balance, _ = fit["var"][level]
-        lines.append(f"localparam real VAR_POWER_{tag} = {power:.9e};")
-        lines.append(f"localparam real VAR_BALANCE_{tag} = {balance:.9e};")
+        lines.append(f"localparam real VAR_BALANCE_{tag} = {fit['var']['balance'][level]:.9e};")
     return "\n".join(lines) + "\n"
 
 
 # fit steps
 
-def fit_core(bench, fit):
-    gates = {}
+def fit_followers(bench, fit):
+    fit["follower"] = {}
     for level in ("low", "high"):
-        rows = read_columns(os.path.join(bench.work, f"core_{level}.dat"), 4)
-        gates[level] = [r[0] for r in rows]
-        fit.setdefault("sweep", {})[level] = rows
-    if gates["low"] != gates["high"]:
-        raise FitError("the two core sweeps have different gate steps")
-    grid = gates["low"]
+        rows = np.array(read_columns(os.path.join(bench.work, f"follower_{level}.dat"), 3))
+        fit["follower"][level] = {}
+        for side in (1, 2):
+            follower, rms = fit_follower(rows[:, side], rows[:, 0])
+            fit["follower"][level][side] = follower
+            say(f"  follower {side} {level} range: D - G = {follower[0]:.4f} V "
+                f"{follower[1]:+.4f} G {follower[2]:+.4f} G^2, rms {1e3 * rms:.2f} mV")
+
+
+def fit_core(bench, fit):
+    sweeps = {}
+    for level in ("low", "high"):
+        for suffix in ("", "_shifted"):
+            rows = np.array(read_columns(os.path.join(bench.work, f"core_{level}{suffix}.dat"), 4))
+            sweeps[level + suffix] = rows
+    grid = sweeps["low"][:, 0]
+    if any(len(rows) != len(grid) or np.any(rows[:, 0] != grid) for rows in sweeps.values()):
+        raise FitError("the core sweeps have different gate steps")
+    fit["sweep"] = {level: sweeps[level] for level in ("low", "high")}
     fit["core"] = {}
     fit["floor"] = {}
     for column, device in ((1, "M1"), (2, "M2"), (3, "M3")):
-        low = [r[column] for r in fit["sweep"]["low"]]
-        both = [r[column] for r in fit["sweep"]["high"]]
+        low = sweeps["low"][:, column]
+        both = sweeps["high"][:, column]
         # the high segment is what the high range adds at the same gate voltage
-        added = [b - a for a, b in zip(low, both)]
-        low_segment, low_rms = fit_segment(grid, low, bench.thermal, *CORE_WINDOWS["low"])
-        high_segment, high_rms = fit_segment(grid, added, bench.thermal, *CORE_WINDOWS["high"])
+        added = both - low
+        low_segment, low_rms = fit_segment(grid, low, bench.thermal, *core_window("low", device))
+        high_segment, high_rms = fit_segment(grid, added, bench.thermal,
+                                             *core_window("high", device))
         fit["core"][device] = {"low": low_segment, "high": high_segment}
         floor_low = fit_floor(grid, low, low_segment, bench.thermal)
         both_at_zero = channel_current(0.0, low_segment, bench.thermal) + \
             channel_current(0.0, high_segment, bench.thermal)
-        floor_high = max(both[0] - both_at_zero, 0.0)
+        floor_high = max(float(both[0] - both_at_zero), 0.0)
         fit["floor"][device] = {"low": floor_low, "high": floor_high}
         for level, segment, rms in (("low", low_segment, low_rms), ("high", high_segment, high_rms)):
             reference = TAP_LEVELS[level]
@@ -524,6 +647,19 @@ def fit_core(bench, fit):
                 f"n = {slope_factor(gate, segment):.4f} at {reference:.3g} A, "
                 f"rms {100 * rms:.2f} % of current")
         say(f"  {device} floor at VGS = 0: {floor_low:.4g} A low range, {floor_high:.4g} A high range")
+
+    # M2 and M3 with their cascode gates lowered: in the circuit they sit at D1,
+    # below the follower level of their own gates
+    fit["cascode"] = {}
+    for level in ("low", "high"):
+        fit["cascode"][level] = {}
+        for column, device in ((2, "M2"), (3, "M3")):
+            voltage, rms = fit_cascode_voltage(sweeps[level][:, column],
+                                               sweeps[level + "_shifted"][:, column],
+                                               CASCODE_SHIFT, *core_window(level, device))
+            fit["cascode"][level][device] = voltage
+            say(f"  {device} {level} range: current changes e-fold per {voltage:.3f} V "
+                f"of cascode gate, rms {100 * rms:.2f} %")
     return grid
 
 
@@ -539,34 +675,44 @@ def fit_duplicator(bench, fit):
 
 def fit_potentiometer(bench, fit):
     fit["dac"] = {}
-    fit["var"] = {}
     weights = {}
-    tables = {}
+    points = []
+    codes = []
     for level in ("low", "high"):
-        rows = read_columns(os.path.join(bench.work, f"pot_{level}.dat"), 4)
-        codes = [int(r[0]) for r in rows]
-        if codes != list(range(16)):
-            raise FitError(f"pot_{level}: codes {codes} are not 0 to 15 in order")
-        unit, weights[level] = fit_dac([(int(r[0]), r[2], r[3]) for r in rows])
+        rows = []
+        for index in range(len(tap_levels(level))):
+            table = read_columns(os.path.join(bench.work, f"pot_{level}_{index}.dat"), 6)
+            if [int(r[0]) for r in table] != list(range(16)):
+                raise FitError(f"pot_{level}_{index}: codes are not 0 to 15 in order")
+            rows += table
+        unit, weights[level] = fit_dac([(int(r[0]), r[4], r[5]) for r in rows])
         fit["dac"][level] = (unit, weights[level])
-        tables[level] = rows
         say(f"  DAC {level} range: Iu = {unit:.4g} A, weights "
             + " ".join(f"{w:.4f}" for w in weights[level]))
+        for code, gate1, gate2, gate3, first, second in rows:
+            points.append((level, gate1, gate2, first, second, (gate3 - gate1) / (gate2 - gate1)))
+            codes.append(int(code))
     fit["dac_weights"] = [(a + b) / 2 for a, b in zip(weights["low"], weights["high"])]
-    # the VAR reaches moderate inversion only in the high range, which sets its IS
-    for level in ("high", "low"):
+
+    # VAR law on the measured control currents
+    specific, power, balances, rms = fit_var(points, bench.thermal)
+    fit["var"] = {"specific": specific, "power": power, "balance": balances}
+    say(f"  VAR: IS = {specific:.4g} A, replica power {power:.4f}, balance "
+        f"{balances['low']:.5f} low range, {balances['high']:.5f} high range, "
+        f"rms tap error {rms:.5f}")
+
+    # the model takes its control currents from the DAC law
+    for level in ("low", "high"):
         unit = fit["dac"][level][0]
-        points = []
-        for r in tables[level]:
-            first, second = dac_currents(int(r[0]), unit, fit["dac_weights"])
-            points.append((first, second, r[1]))
-        specific = None if level == "high" else fit["var"]["high"][0]
-        fit["var"][level] = fit_var(points, specific)
-        specific, power, balance, rms = fit["var"][level]
-        worst = max(abs(tap(i1, i2, specific, power, balance) - a)
-                    for i1, i2, a in points if i2 > 0)
-        say(f"  VAR law {level} range: IS = {specific:.4g} A, power {power:.4f}, "
-            f"balance {balance:.5f}, worst tap error {worst:.4f}")
+        worst = 0.0
+        for code, (point_level, gate1, gate2, _, _, measured) in zip(codes, points):
+            if point_level != level:
+                continue
+            first, second = dac_currents(code, unit, fit["dac_weights"])
+            controls = var_controls(first, second, specific, balances[level], power)
+            worst = max(worst, abs(potentiometer_tap(gate1, gate2, *controls, bench.thermal)
+                                   - measured))
+        say(f"  worst tap error {level} range through the DAC law: {worst:.5f}")
 
 
 def main():
@@ -575,23 +721,29 @@ def main():
         say(f"model fit at {bench.corner}, {bench.temp:g} C, in {bench.work}")
         fit = {}
 
-        say("simulating the core segments and the duplicator")
-        bench.run_pair([("core", core_deck(bench)), ("dup", dup_deck(bench))])
-        say("fitting the core segments")
-        grid = fit_core(bench, fit)
+        say("simulating the followers and the duplicator")
+        bench.run_all([("follower", follower_deck(bench)), ("dup", dup_deck(bench))])
+        say("fitting the followers")
+        fit_followers(bench, fit)
         say("fitting the duplicator")
         fit_duplicator(bench, fit)
 
-        # hold the gates where the diodes sit at the tap reference levels
-        levels = {}
-        for level, column_rows in fit["sweep"].items():
-            reference = TAP_LEVELS[level]
-            gate1 = interpolate_gate(grid, [r[1] for r in column_rows], reference)
-            gate2 = interpolate_gate(grid, [r[2] for r in column_rows], reference)
-            levels[level] = (gate1, gate2)
-        say("simulating the potentiometer and DAC at codes 0 to 15, both ranges")
-        bench.run_pair([(f"pot_{level}", pot_deck(bench, level, *levels[level]))
-                        for level in ("low", "high")])
+        say("simulating the core segments, drains one follower VGS above the gates")
+        bench.run("core", core_deck(bench, fit))
+        say("fitting the core segments")
+        grid = fit_core(bench, fit)
+
+        # hold the gates where the diodes carry each level's current
+        decks = []
+        for level in ("low", "high"):
+            rows = fit["sweep"][level]
+            for index, current in enumerate(tap_levels(level)):
+                gate1 = interpolate_gate(grid, rows[:, 1], current)
+                gate2 = interpolate_gate(grid, rows[:, 2], current)
+                decks.append((f"pot_{level}_{index}",
+                              pot_deck(bench, fit, level, index, gate1, gate2)))
+        say("simulating the potentiometer and DAC at codes 0 to 15, three levels per range")
+        bench.run_all(decks)
         say("fitting the DAC and the VAR law")
         fit_potentiometer(bench, fit)
 

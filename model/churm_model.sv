@@ -12,10 +12,14 @@ module churm_model (
   localparam real GATE_LOWEST = -1.0;
   localparam real GATE_HIGHEST = 3.0;
   localparam int SEARCH_STEPS = 64;
+  localparam int TAP_STEPS = 40;
+  localparam int VAR_STEPS = 48;
   localparam real SMALLEST_CURRENT = 1e-21;
 
   // EKV channel of one segment
   function automatic real softplus(input real x);
+    if (x < -30.0)
+      return $exp(x);
     if (x > 0.0)
       return x + $ln(1.0 + $exp(-x));
     return $ln(1.0 + $exp(x));
@@ -66,14 +70,18 @@ module churm_model (
     return current;
   endfunction
 
-  // gate voltage of a diode from its channel current
-  function automatic real diode_gate(input int device, input real current, input logic high);
-    real lowest, highest, middle;
+  // gate voltage of a diode from its channel current; M2's cascode gate sits at D1
+  function automatic real diode_gate(input int device, input real current, input logic high,
+                                     input real gate1);
+    real lowest, highest, middle, conducted;
     lowest = GATE_LOWEST;
     highest = GATE_HIGHEST;
     for (int step = 0; step < SEARCH_STEPS; step++) begin
       middle = (lowest + highest) / 2.0;
-      if (device_current(device, middle, high) < current)
+      conducted = device_current(device, middle, high);
+      if (device == 2)
+        conducted *= cascode_factor(2, gate1, middle, high);
+      if (conducted < current)
         lowest = middle;
       else
         highest = middle;
@@ -103,24 +111,80 @@ module churm_model (
     return units * (high ? DAC_UNIT_HIGH : DAC_UNIT_LOW);
   endfunction
 
-  // VAR conductance against its control current, relative to its IS
-  function automatic real var_conductance(input real control, input real power);
-    real ratio, root;
-    if (control <= 0.0)
+  // drain D1 over gate G1, one follower VGS with its body effect
+  function automatic real follower_voltage(input real gate, input logic high);
+    if (high)
+      return FOLLOWER_OFFSET_HIGH + FOLLOWER_SLOPE_HIGH * gate + FOLLOWER_CURVE_HIGH * gate * gate;
+    return FOLLOWER_OFFSET_LOW + FOLLOWER_SLOPE_LOW * gate + FOLLOWER_CURVE_LOW * gate * gate;
+  endfunction
+
+  // EKV forward current, x = (VP - V) / UT
+  function automatic real forward_current(input real x);
+    real root;
+    root = softplus(x / 2.0);
+    return root * root;
+  endfunction
+
+  // VAR current from its high end to its low end, in units of its IS
+  // The replica diode holds F(VP - MID) at the drive, and equal currents in
+  // both halves give F(VP - low end) + F(VP - high end) = 2 drive.
+  function automatic real var_current(input real drive, input real low_end, input real high_end);
+    real drop, lowest, highest, middle;
+    if (drive <= 0.0)
       return 0.0;
-    ratio = control / VAR_IS;
-    root = $sqrt(ratio);
-    return root * (1.0 - $exp(-root)) * $pow(ratio, power - 1.0);
+    drop = (high_end - low_end) / UT;
+    lowest = -80.0 + ((drop < 0.0) ? drop : 0.0);
+    highest = 80.0 + 4.0 * $sqrt(drive) + ((drop > 0.0) ? drop : 0.0);
+    for (int step = 0; step < VAR_STEPS; step++) begin
+      middle = (lowest + highest) / 2.0;
+      if (forward_current(middle) + forward_current(middle - drop) < 2.0 * drive)
+        lowest = middle;
+      else
+        highest = middle;
+    end
+    middle = (lowest + highest) / 2.0;
+    return forward_current(middle) - drive;
   endfunction
 
   // tap a of the potentiometer, VG3 = (1 - a) VG1 + a VG2
-  function automatic real tap(input logic [3:0] code, input logic high);
-    real power, balance, conductance1, conductance2;
-    power = high ? VAR_POWER_HIGH : VAR_POWER_LOW;
+  function automatic real tap(input logic [3:0] code, input logic high, input real gate1,
+                              input real gate2);
+    real balance, drive1, drive2, lowest, highest, middle;
     balance = high ? VAR_BALANCE_HIGH : VAR_BALANCE_LOW;
-    conductance1 = var_conductance(control_current(1, code, high), power);
-    conductance2 = balance * var_conductance(control_current(2, code, high), power);
-    return conductance2 / (conductance1 + conductance2);
+    drive1 = control_current(1, code, high);
+    drive2 = balance * control_current(2, code, high);
+    if (drive2 <= 0.0)
+      return 0.0;
+    if (drive1 <= 0.0)
+      return 1.0;
+    drive1 = $pow(drive1 / VAR_IS, VAR_POWER);
+    drive2 = $pow(drive2 / VAR_IS, VAR_POWER);
+    if (gate1 == gate2)
+      return drive2 / (drive1 + drive2);
+
+    // equal currents through both VARs
+    lowest = (gate1 < gate2) ? gate1 : gate2;
+    highest = (gate1 < gate2) ? gate2 : gate1;
+    for (int step = 0; step < TAP_STEPS; step++) begin
+      middle = (lowest + highest) / 2.0;
+      if (var_current(drive1, gate1, middle) < var_current(drive2, middle, gate2))
+        lowest = middle;
+      else
+        highest = middle;
+    end
+    return ((lowest + highest) / 2.0 - gate1) / (gate2 - gate1);
+  endfunction
+
+  // current change of M2 or M3, whose cascode gates sit at D1, from their sweep
+  function automatic real cascode_factor(input int device, input real gate1, input real gate,
+                                         input logic high);
+    real shift, voltage;
+    shift = gate1 + follower_voltage(gate1, high) - gate - follower_voltage(gate, high);
+    if (device == 2)
+      voltage = high ? M2_CASCODE_VOLTAGE_HIGH : M2_CASCODE_VOLTAGE_LOW;
+    else
+      voltage = high ? M3_CASCODE_VOLTAGE_HIGH : M3_CASCODE_VOLTAGE_LOW;
+    return $exp(shift / voltage);
   endfunction
 
   function automatic real output_current(input real iin, input logic [3:0] code,
@@ -132,13 +196,15 @@ module churm_model (
     copy2 = DUP_RATIO2 * iin + DUP_OFFSET2;
 
     // diode gate voltages, net of the leakage floor
-    gate1 = diode_gate(1, max_real(copy1 - floor_current(1, high), SMALLEST_CURRENT), high);
-    gate2 = diode_gate(2, max_real(copy2 - floor_current(2, high), SMALLEST_CURRENT), high);
+    gate1 = diode_gate(1, max_real(copy1 - floor_current(1, high), SMALLEST_CURRENT), high, 0.0);
+    gate2 = diode_gate(2, max_real(copy2 - floor_current(2, high), SMALLEST_CURRENT), high,
+                       gate1);
 
     // weighted tap and output device
-    weight = tap(code, high);
+    weight = tap(code, high, gate1, gate2);
     gate3 = (1.0 - weight) * gate1 + weight * gate2;
-    return device_current(3, gate3, high) + floor_current(3, high);
+    return device_current(3, gate3, high) * cascode_factor(3, gate1, gate3, high)
+           + floor_current(3, high);
   endfunction
 
   function automatic real max_real(input real a, input real b);

@@ -94,26 +94,111 @@ def test_dac_fit_finds_a_short_group():
     assert fitted[4] / fitted[1] == pytest.approx(7.0, rel=1e-9)
 
 
-def test_tap_is_code_over_sixteen_in_weak_inversion():
+def weak_taps(code, drop=0.05):
+    first, second = model_fit.dac_currents(code, 10e-9, [1, 1, 2, 4, 8])
+    return model_fit.potentiometer_tap(0.4, 0.4 + drop, first, second, THERMAL)
+
+
+def test_tap_is_code_over_sixteen_with_a_small_drop():
     for code in range(1, 16):
+        assert weak_taps(code, drop=1e-4) == pytest.approx(code / 16, abs=1e-4)
+
+
+def test_tap_follows_the_tanh_law_in_weak_inversion():
+    # c1 tanh(x1 / 2) = c2 tanh(x2 / 2) with x1 + x2 the drop over UT
+    drop = 0.05 / THERMAL
+    for code in (1, 4, 12, 15):
+        a = weak_taps(code)
         first, second = model_fit.dac_currents(code, 10e-9, [1, 1, 2, 4, 8])
-        assert model_fit.tap(first, second, 1e3, 1.0, 1.0) == pytest.approx(code / 16, abs=1e-6)
+        assert first * math.tanh(a * drop / 2) == \
+            pytest.approx(second * math.tanh((1 - a) * drop / 2), rel=1e-3)
 
 
-def test_tap_falls_toward_the_middle_in_strong_inversion():
-    first, second = model_fit.dac_currents(15, 10e-6, [1, 1, 2, 4, 8])
-    assert 0.5 < model_fit.tap(first, second, 1e-7, 1.0, 1.0) < 15 / 16 - 0.1
+def test_large_drop_pulls_the_tap_outward():
+    assert weak_taps(15) > 15 / 16 + 0.005
+    assert weak_taps(1) < 1 / 16 - 0.005
+    assert weak_taps(8) == pytest.approx(0.5, abs=1e-9)
 
 
-def test_var_fit_recovers_power_and_balance():
+def test_tap_follows_the_root_of_the_drive_in_strong_inversion():
+    # conductance grows as VP - V, the root of the drive
+    first, second = model_fit.dac_currents(15, 100e-6, [1, 1, 2, 4, 8])
+    strong = model_fit.potentiometer_tap(0.4, 0.4001, first / 1e-8, second / 1e-8, THERMAL)
+    assert strong == pytest.approx(math.sqrt(15) / (1 + math.sqrt(15)), abs=2e-3)
+
+
+def test_tap_ends_at_codes_without_drive():
+    assert model_fit.potentiometer_tap(0.4, 0.45, 0.1, 0.0, THERMAL) == 0.0
+    assert model_fit.potentiometer_tap(0.4, 0.45, 0.0, 0.1, THERMAL) == 1.0
+    with pytest.raises(FitError, match="no voltage"):
+        model_fit.potentiometer_tap(0.4, 0.4, 0.1, 0.1, THERMAL)
+
+
+def test_var_current_reverses_with_the_drop():
+    forward = model_fit.var_current(0.3, 0.40, 0.45, THERMAL)
+    backward = model_fit.var_current(0.3, 0.45, 0.40, THERMAL)
+    assert forward > 0
+    assert backward == pytest.approx(-forward, rel=1e-9)
+
+
+def test_var_fit_recovers_specific_current_power_and_balance():
     rows = []
-    for code in range(16):
-        first, second = model_fit.dac_currents(code, 13e-9, [1, 1, 2, 4, 8])
-        rows.append((first, second, model_fit.tap(first, second, 3e-6, 1.1, 0.99)))
-    specific, power, balance, rms = model_fit.fit_var(rows, 3e-6)
-    assert power == pytest.approx(1.1, rel=1e-4)
-    assert balance == pytest.approx(0.99, rel=1e-4)
-    assert rms < 1e-6
+    truth = {"low": (0.997, 10e-9, 0.4, 0.45), "high": (1.004, 100e-9, 0.5, 0.56)}
+    for level, (balance, unit, gate1, gate2) in truth.items():
+        for code in range(16):
+            first, second = model_fit.dac_currents(code, unit, [1, 1, 2, 4, 8])
+            controls = model_fit.var_controls(first, second, 2e-6, balance, 1.04)
+            rows.append((level, gate1, gate2, first, second,
+                         model_fit.potentiometer_tap(gate1, gate2, *controls, THERMAL)))
+    specific, power, balances, rms = model_fit.fit_var(rows, THERMAL)
+    assert specific == pytest.approx(2e-6, rel=1e-3)
+    assert power == pytest.approx(1.04, rel=1e-4)
+    assert balances["low"] == pytest.approx(0.997, rel=1e-5)
+    assert balances["high"] == pytest.approx(1.004, rel=1e-5)
+    assert rms < 1e-7
+
+
+def test_var_fit_needs_enough_points():
+    rows = [("low", 0.4, 0.45, 1e-7, 1e-7, 0.5)] * 3
+    with pytest.raises(FitError, match="too few"):
+        model_fit.fit_var(rows, THERMAL)
+
+
+# follower and output cascode
+
+def test_follower_fit_recovers_its_body_effect():
+    gates = [0.1 + 0.01 * k for k in range(80)]
+    drains = [g + 0.5 + 0.25 * g - 0.04 * g * g for g in gates]
+    follower, rms = model_fit.fit_follower(gates, drains)
+    assert follower == pytest.approx((0.5, 0.25, -0.04), abs=1e-9)
+    assert rms < 1e-9
+    assert model_fit.follower_voltage(0.5, follower) == pytest.approx(0.615, abs=1e-9)
+
+
+def test_follower_fit_needs_points_in_its_span():
+    with pytest.raises(FitError, match="follower points"):
+        model_fit.fit_follower([0.0, 0.05, 0.9], [0.6, 0.65, 1.5])
+
+
+def test_cascode_voltage_from_a_known_shift():
+    currents = [10 ** (-8 + k / 10) for k in range(40)]
+    shifted = [i * math.exp(-0.1 / 4.5) for i in currents]
+    voltage, rms = model_fit.fit_cascode_voltage(currents, shifted, -0.1, 1e-8, 1e-5)
+    assert voltage == pytest.approx(4.5, rel=1e-9)
+    assert rms < 1e-12
+
+
+def test_cascode_voltage_rejects_a_current_that_rises_as_the_gate_falls():
+    currents = [10 ** (-8 + k / 10) for k in range(40)]
+    with pytest.raises(FitError, match="does not follow"):
+        model_fit.fit_cascode_voltage(currents, [1.01 * i for i in currents], -0.1, 1e-8, 1e-5)
+    with pytest.raises(FitError, match="shifted-cascode points"):
+        model_fit.fit_cascode_voltage(currents, currents, -0.1, 1e-3, 1e-2)
+
+
+def test_windows_follow_the_ranges():
+    assert model_fit.core_window("low", "M1") == pytest.approx((10e-9 / 1.5, 1e-6 * 1.5))
+    assert model_fit.core_window("high", "M3") == pytest.approx((1e-6 / 1.5, 200e-6 * 1.5))
 
 
 # reading sweeps

@@ -156,30 +156,62 @@ design in OpenSTA with its extracted parasitics, one corner at a time, with a
 
 `model/churm_model.sv` is a real-number SystemVerilog model of Churm for the
 chip's simulations (`churm_model`: IIN and IOUT as reals in amperes,
-CODE[3:0], RANGE). It follows the circuit's equations: the duplicator's copy
-ratio and offset, each diode's gate voltage from an EKV channel (specific
-current, VT0, gamma, phi and a mobility term theta) for the low segment alone
-or both segments in parallel, less the off-current floor, the DAC's split and
-each VAR's conductance law, which set the tap a, VG3 = (1 - a) VG1 + a VG2, and
-M3's current.
+CODE[3:0], RANGE). It follows the circuit's equations. The duplicator sets
+the copies by its ratio and offset. Each diode's gate voltage comes from an
+EKV channel (specific current, VT0, gamma, phi and a mobility term theta) for
+the low segment alone or both segments in parallel, less the off-current
+floor. D1 sits one follower VGS above G1, with the follower's body effect.
+The DAC splits the control current, and each VAR is two EKV halves whose
+common gate is set by a replica diode at the VAR's middle node, so the tap a
+follows from equal currents in both VARs and depends on the voltage across
+the potentiometer as well as on the code. M3 conducts at VG3 = (1 - a) VG1 +
+a VG2. The cascode gates of M2 and M3 sit at D1, below the level that their
+own gate would give them, and each loses current by an exponential term in
+that difference.
 
 `benches/model_fit.py` fits the parameters at the corner of the run from block
-sweeps on the same netlist as the benches, and writes
-`churm_model_params.svh` into the run folder, which the model includes.
+sweeps on the same netlist as the benches, with scipy.optimize.least_squares,
+and writes `churm_model_params.svh` into the run folder, which the model
+includes.
 
 | sweep | cells | fitted |
 |---|---|---|
-| gate voltage 0 to 1 V on G1, G2 and GX, drains one follower VGS above, each range | churm_core, churm_out | EKV parameters of M1, M2 and M3 in each segment, off-current floors |
+| D1 and D2 0.2 to 2 V, VARs off, each range | churm_bias, churm_sink, churm_core | follower VGS against G (quadratic) |
+| gate voltage 0 to 1 V on G1, G2 and GX, drains one fitted follower VGS above, each range, then with every cascode gate 0.1 V lower | churm_core, churm_out | EKV parameters of M1, M2 and M3 in each segment, off-current floors, cascode-gate voltage of M2 and M3 |
 | input current 1 nA to 100 uA, outputs held at 1.1 V | churm_dup | copy ratio and offset of I1 and I2 |
-| codes 0 to 15 in each range, G1 and G2 held where the diodes carry 100 nA (low) or 10 uA (high) | churm_ls, churm_bias, churm_dac, churm_varctl, churm_core | DAC unit current and group weights, VAR law (power and balance in each range) |
+| codes 0 to 15 in each range, G1 and G2 held where the diodes carry the ends and the middle of the range (10 nA, 100 nA, 1 uA and 1 uA, 10 uA, 50 uA) | churm_ls, churm_bias, churm_dac, churm_varctl, churm_core | DAC unit current and group weights, VAR specific current, replica power and the balance of each range |
+
+Each segment is fitted over the currents it carries in its range, from the
+lowest input current to the highest (four times the highest for M3), with a
+margin of 1.5 either side. The fit reads no whole-circuit point. The EKV form
+with theta was chosen earlier while comparing with the whole-circuit points
+at tt. The follower term, the cascode-gate terms of M2 and M3 and the VAR
+law were found by comparing the model's parts (diode gates, tap and M3's
+current) with node voltages of the whole circuit at tt, and their parameters
+come from the block sweeps alone.
 
 The model bench (`benches/model.py`) runs the fit, simulates the whole circuit
-at code 8 and seven currents per range (codes 0 and 15 as extra figures), and
-runs the model in Icarus and in Verilator at the same points. The fit reads no
-whole-circuit point, but its EKV form (theta) and its current windows were
-chosen while comparing with these points at tt. In the sign-off run at tt it gave a gain error of 1.29% in both Icarus and Verilator (limit 2%), with 0.08% at code 0 and 3.74% at code 15 as extra figures. At code 15
-the model reads high at the top of each range (3.7% at 50 uA in the high
-range), where M3 carries up to 190 uA. `make model-sweep` prints the model's
+at codes 0, 4, 8, 12 and 15 and seven currents per range, and runs the model in
+Icarus and in Verilator at the same points. It prints the largest gain error
+at code 8 (`gain_err_pct`, the figure of model_agreement), over all five codes
+(`gain_err_codes_pct`) and at each other code.
+
+| range | code | error before (%) | error now (%) |
+|---|---|---|---|
+| low | 0 | 0.08 | 0.33 |
+| low | 4 | 1.37 | 0.35 |
+| low | 8 | 0.36 | 0.47 |
+| low | 12 | 0.92 | 0.48 |
+| low | 15 | 1.92 | 0.49 |
+| high | 0 | 0.04 | 0.48 |
+| high | 4 | 1.25 | 0.34 |
+| high | 8 | 1.29 | 0.40 |
+| high | 12 | 1.88 | 0.40 |
+| high | 15 | 3.74 | 0.33 |
+
+Both columns are the largest error over seven currents at tt, model against
+extracted core, the same in Icarus and in Verilator (`signoff sim
+signoff/churm.toml model --corner tt`). `make model-sweep` prints the model's
 gain from 1 nA to 100 uA at every code in both ranges; outside its own range
 each segment's fit is extrapolated.
 
@@ -234,8 +266,8 @@ means that every failure is on the pending list.
 | `make datasheet` | writes the datasheet's tables and plots from the last `signoff run` (its model fit included) and `make schematic` (needs matplotlib) |
 | `make crossings` | runs every bench once at the crossings of the corners and writes `doc/crossings.rst` |
 
-`.ci/run` installs what the checks use (make from Debian, pytest and klayout
-from PyPI), checks for the tools above and the PDK, prints the pending list and
+`.ci/run` installs what the checks use (make from Debian, pytest, klayout,
+numpy and scipy from PyPI), checks for the tools above and the PDK, prints the pending list and
 calls `make check`. On a clean clone with an empty HOME
 (`env -i PATH=$PATH HOME= CI=true PDK_ROOT=/opt/pdk bash .ci/run`) it printed
 SIGNOFF PASS for both `signoff/churm.toml` and `signoff/churm_core.toml` on
