@@ -90,7 +90,8 @@ def main():
     build = work / "verilator"
     if build.exists():
         shutil.rmtree(build)
-    run(["verilator", "--binary", "-j", "2", "--timescale", "1ns/1ps", "--top-module", "churm_ctrl_tb",
+    # keep the model's solver loops rolled, since unrolled they took about 95 s to build
+    run(["verilator", "--binary", "-j", "2", "--unroll-count", "4", "--timescale", "1ns/1ps", "--top-module", "churm_ctrl_tb",
          f"-I{work}", "--Mdir", build, "-o", "churm_ctrl_tb", *sources], work / "verilator_build.log")
     log = work / "verilator.log"
     text = run([build / "churm_ctrl_tb"], log)

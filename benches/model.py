@@ -134,8 +134,9 @@ def simulate_model(bench, points):
     text = run_tool(["vvp", "-n", "model_points.vvp"], folder, "vvp.log")
     results["icarus"] = model_outputs(text, len(points), "icarus")
 
+    # keep the model's solver loops rolled, since unrolled they took about 95 s to build
     say("running the model in Verilator")
-    run_tool(["verilator", "--binary", "-j", "2", "-Wall", "-Wno-DECLFILENAME", include,
+    run_tool(["verilator", "--binary", "-j", "2", "--unroll-count", "4", "-Wall", "-Wno-DECLFILENAME", include,
               "--top-module", "model_points", "-Mdir", "verilator", MODEL, source],
              folder, "verilator.log")
     text = run_tool([os.path.join(folder, "verilator", "Vmodel_points")], folder, "verilator_run.log")
