@@ -117,13 +117,105 @@ def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+# codes of the flat bench, and the code whose figures the mid-code rows read
+FLAT_CODES = (0, 4, 8, 12, 15)
+FLAT_MAIN_CODE = 8
+
+# requested currents of each sweep, from the top of the range down
+FLAT_LOW = [1e-6, 500e-9, 200e-9, 100e-9, 50e-9, 20e-9, 10e-9]
+FLAT_DEEP = FLAT_LOW + [5e-9, 2e-9, 1e-9]
+FLAT_HIGH = [50e-6, 30e-6, 20e-6, 10e-6, 5e-6, 2e-6, 1e-6]
+FLAT_REFERENCE = {"low": 100e-9, "high": 10e-6}
+FLAT_COLUMNS = ("requested", "pin", "load", "copy", "odl", "s1l", "odh", "s1h")
+
+
+def read_flat(folder, band, code):
+    """One DC sweep of the flat bench as columns, checked against the currents
+    that the deck requests."""
+    name = f"flat_{band}_{code}.dat"
+    rows = read_table(os.path.join(folder, name), len(FLAT_COLUMNS) + 1, names=True)
+    sweep = {key: [row[k + 1] for row in rows] for k, key in enumerate(FLAT_COLUMNS)}
+    if band == "high":
+        expected = FLAT_HIGH
+    else:
+        expected = FLAT_DEEP if code == FLAT_MAIN_CODE else FLAT_LOW
+    if len(rows) != len(expected) or any(abs(got / want - 1) > 1e-6 for got, want in zip(sweep["requested"], expected)):
+        raise MeasureError(f"{name}: requested currents {sweep['requested']} are not {expected}")
+    check_currents(sweep["requested"], sweep["pin"])
+    if min(sweep["pin"]) <= 0:
+        raise MeasureError(f"{name}: a pin current is not positive")
+    sweep["gain"] = [load / pin for load, pin in zip(sweep["load"], sweep["pin"])]
+    return sweep
+
+
+def points_from(sweep, lowest):
+    # indices of the points at or above a current
+    return [k for k, current in enumerate(sweep["requested"]) if current >= lowest * (1 - 1e-6)]
+
+
+def point_at(sweep, current):
+    for k, requested in enumerate(sweep["requested"]):
+        if abs(requested / current - 1) < 1e-6:
+            return k
+    raise MeasureError(f"no point at {current:.4g} A")
+
+
+def sweep_deviation_pct(sweep, reference, lowest):
+    keep = points_from(sweep, lowest)
+    return max_deviation_pct([sweep["requested"][k] for k in keep], [sweep["gain"][k] for k in keep], reference)
+
+
+def widest_gap_mv(sweep, drain, source, lowest):
+    # the drain gap of largest size over the range, with its sign
+    gaps = [1000 * (sweep[drain][k] - sweep[source][k]) for k in points_from(sweep, lowest)]
+    return max(gaps, key=abs)
+
+
+def m3_drain_min_mv(sweep, band, lowest):
+    # the high segment conducts in the high range only
+    drains = ["odl", "odh"] if band == "high" else ["odl"]
+    return 1000 * min(sweep[drain][k] for drain in drains for k in points_from(sweep, lowest))
+
+
 def flat(folder):
     check_operating_points(folder)
-    for name, reference in (("low", 100e-9), ("high", 10e-6), ("deep", 100e-9)):
-        rows = read_table(os.path.join(folder, f"flat_{name}.dat"), 3)
-        requested = [row[0] for row in rows]
-        check_currents(requested, [row[1] for row in rows])
-        say(f"{name}_dev_pct", max_deviation_pct(requested, [row[2] for row in rows], reference))
+    sweeps = {(band, code): read_flat(folder, band, code) for band in ("low", "high") for code in FLAT_CODES}
+
+    # mid-code figures
+    low, high = sweeps["low", FLAT_MAIN_CODE], sweeps["high", FLAT_MAIN_CODE]
+    say("low_dev_pct", sweep_deviation_pct(low, FLAT_REFERENCE["low"], FLAT_LOW[-1]))
+    say("high_dev_pct", sweep_deviation_pct(high, FLAT_REFERENCE["high"], FLAT_HIGH[-1]))
+    say("deep_dev_pct", sweep_deviation_pct(low, FLAT_REFERENCE["low"], FLAT_DEEP[-1]))
+    for name, sweep, current in (("copy_10n", low, 10e-9), ("copy_100n", low, 100e-9), ("copy_50u", high, 50e-6)):
+        k = point_at(sweep, current)
+        say(name, sweep["copy"][k] / sweep["pin"][k])
+    k = point_at(low, 10e-9)
+    say("gap_low_mv", 1000 * (low["odl"][k] - low["s1l"][k]))
+    k = point_at(high, 1e-6)
+    say("gap_high_mv", 1000 * (high["odh"][k] - high["s1h"][k]))
+
+    # every code, within each range
+    lowest = {"low": FLAT_LOW[-1], "high": FLAT_HIGH[-1]}
+    drain_min = []
+    for band in ("low", "high"):
+        deviations = []
+        for code in FLAT_CODES:
+            sweep = sweeps[band, code]
+            deviation = sweep_deviation_pct(sweep, FLAT_REFERENCE[band], lowest[band])
+            drain = m3_drain_min_mv(sweep, band, lowest[band])
+            deviations.append(deviation)
+            drain_min.append(drain)
+            gains = [sweep["gain"][k] for k in points_from(sweep, lowest[band])]
+            print(f"{band} range, code {code}: gain {min(gains):.4f} to {max(gains):.4f}, "
+                  f"deviation {deviation:.2f} %, lowest M3 drain {drain:.0f} mV", flush=True)
+        say(f"{band}_codes_dev_pct", max(deviations))
+    say("m3_drain_min_mv", min(drain_min))
+
+    # drain gaps at the end codes
+    for code in (FLAT_CODES[0], FLAT_CODES[-1]):
+        say(f"gap_low_code{code}_mv", widest_gap_mv(sweeps["low", code], "odl", "s1l", lowest["low"]))
+        say(f"gap_high_code{code}_mv", widest_gap_mv(sweeps["high", code], "odh", "s1h", lowest["high"]))
+        say(f"gap_high_odl_code{code}_mv", widest_gap_mv(sweeps["high", code], "odl", "s1l", lowest["high"]))
 
 
 def range_ratio_max(low, high):

@@ -5,6 +5,19 @@
 xmc3l IOUT D1 ODL VSS sg13_hv_nmos w=40u l=1u ng=2 as=6p ad=6p ps=42u pd=42u
 xmc3h IOUT VCASH ODH VSS sg13_hv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
 
+* added high cascode width, switched by RANGE
+* At code 15 M3H carries 3.6 times M1H's current, and xmc3h alone left M3H's
+* drain at 80 mV (ff, 125 C, 50 uA). With 2.5 times the loop cascode's width
+* it stays above 170 mV, and the drain gap at code 0 is +85 mV. The width is
+* not simply added to xmc3h, because at VGS = 0 an NMOS of 1 um length or
+* more leaks about 14 pA per um of width at ff 125 C, and in the low range
+* that leak from IOUT raises the gain at 10 nA and code 0 by about 1.6% for
+* every 12 um. The added part therefore reaches ODH through a range switch,
+* and in the low range a pull-up lifts its source to VDD, above IOUT.
+xmc3x IOUT VCASH nx VSS sg13_hv_nmos w=36u l=1u ng=6 as=5.4p ad=5.4p ps=45u pd=45u
+xmcs nx RANGE ODH VSS sg13_hv_nmos w=24u l=0.45u ng=4 as=3.6p ad=3.6p ps=30u pd=30u $ 7 mV at ss -40 C, 50 uA, code 15
+xmcu nx RANGE VDD VDD sg13_hv_pmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ outruns the switch's off current
+
 * Every cascode gate sits at D1 (the low ones always, the high ones in the
 * high range), so each cascode source lands one cascode VGS below D1 at any
 * corner and current. A fixed bias left the loop cascodes in triode where

@@ -80,6 +80,129 @@ def test_missing_log_fails(tmp_path):
         measure.check_operating_points(str(tmp_path))
 
 
+# flatness at five codes
+
+def flat_sweep(band, code, gain=2.0, droop=None, odl=0.3, s1l=0.3, odh=0.25, s1h=0.25):
+    # droop maps a requested current to a relative change of the gain
+    if band == "high":
+        currents = measure.FLAT_HIGH
+    else:
+        currents = measure.FLAT_DEEP if code == measure.FLAT_MAIN_CODE else measure.FLAT_LOW
+    droop = droop or {}
+    lines = ["v-sweep requested pin_current load_current copy_current odl s1l odh s1h"]
+    for k, current in enumerate(currents):
+        pin = current * 1.02
+        load = pin * gain * (1 + droop.get(current, 0.0))
+        drains = [f(current) if callable(f) else f for f in (odl, s1l, odh, s1h)]
+        lines.append(" ".join(f"{v:.10e}" for v in [k, current, pin, load, pin * 1.001] + drains))
+    return lines
+
+
+def write_flat(folder, changes=None):
+    write(folder / "run.log", ["ok"])
+    changes = changes or {}
+    for band in ("low", "high"):
+        for code in measure.FLAT_CODES:
+            write(folder / f"flat_{band}_{code}.dat", flat_sweep(band, code, **changes.get((band, code), {})))
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            assert name not in values, f"{name} printed twice"
+            values[name] = float(value)
+    return values
+
+
+def test_flat_codes_known_answer(tmp_path, capsys):
+    write_flat(tmp_path, {
+        ("low", 4): {"droop": {10e-9: -0.03}},
+        ("high", 15): {"droop": {50e-6: -0.05}, "odh": lambda i: 0.25 - 2000 * i, "s1h": 0.2},
+        ("high", 0): {"odh": lambda i: 0.26, "s1h": lambda i: 0.25 - 1000 * i},
+    })
+    measure.flat(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["low_codes_dev_pct"] == pytest.approx(3.0, rel=1e-4)
+    assert values["high_codes_dev_pct"] == pytest.approx(5.0, rel=1e-4)
+    assert values["m3_drain_min_mv"] == pytest.approx(150.0, rel=1e-4)
+    assert values["gap_high_code15_mv"] == pytest.approx(-50.0, rel=1e-4)
+    assert values["gap_high_code0_mv"] == pytest.approx(60.0, rel=1e-4)
+    assert values["gap_low_code0_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert values["low_dev_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert values["copy_50u"] == pytest.approx(1.001, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(-0.02, 0.04), (0.04, -0.02)])
+def test_flat_codes_pick_the_worst_code_in_either_order(tmp_path, capsys, first, second):
+    write_flat(tmp_path, {("high", 0): {"droop": {1e-6: first}}, ("high", 12): {"droop": {1e-6: second}}})
+    measure.flat(str(tmp_path))
+    assert figures(capsys.readouterr().out)["high_codes_dev_pct"] == pytest.approx(4.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("low, high", [(0.12, 0.2), (0.2, 0.12)])
+def test_m3_drain_takes_the_lower_segment_in_the_high_range(tmp_path, capsys, low, high):
+    write_flat(tmp_path, {("high", 8): {"odl": low, "odh": high}})
+    measure.flat(str(tmp_path))
+    assert figures(capsys.readouterr().out)["m3_drain_min_mv"] == pytest.approx(120.0, rel=1e-6)
+
+
+def test_m3_drain_ignores_the_idle_high_segment_in_the_low_range(tmp_path, capsys):
+    write_flat(tmp_path, {("low", 15): {"odh": 1e-4}})
+    measure.flat(str(tmp_path))
+    assert figures(capsys.readouterr().out)["m3_drain_min_mv"] == pytest.approx(250.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("gaps, widest", [([0.01, -0.03, 0.02], -30.0), ([-0.01, 0.03, -0.02], 30.0)])
+def test_widest_gap_keeps_its_sign(gaps, widest):
+    sweep = {"requested": [1e-6, 1e-7, 1e-8], "odl": [0.3 + g for g in gaps], "s1l": [0.3] * 3}
+    assert measure.widest_gap_mv(sweep, "odl", "s1l", 1e-8) == pytest.approx(widest)
+
+
+def test_flat_deep_points_stay_out_of_the_codes_figure(tmp_path, capsys):
+    write_flat(tmp_path, {("low", 8): {"droop": {1e-9: -0.5}}})
+    measure.flat(str(tmp_path))
+    values = figures(capsys.readouterr().out)
+    assert values["low_codes_dev_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert values["deep_dev_pct"] == pytest.approx(50.0, rel=1e-4)
+
+
+def test_flat_missing_code_fails(tmp_path):
+    write_flat(tmp_path)
+    (tmp_path / "flat_high_12.dat").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        measure.flat(str(tmp_path))
+
+
+def test_flat_short_sweep_fails(tmp_path):
+    write_flat(tmp_path)
+    lines = flat_sweep("high", 15)[:-2]
+    write(tmp_path / "flat_high_15.dat", lines)
+    with pytest.raises(MeasureError, match="requested currents"):
+        measure.flat(str(tmp_path))
+
+
+def test_flat_stale_point_fails(tmp_path):
+    write_flat(tmp_path)
+    lines = flat_sweep("low", 0)
+    words = lines[2].split()
+    words[2] = lines[1].split()[2]
+    lines[2] = " ".join(words)
+    write(tmp_path / "flat_low_0.dat", lines)
+    with pytest.raises(MeasureError, match="pin current"):
+        measure.flat(str(tmp_path))
+
+
+def test_flat_garbled_column_fails(tmp_path):
+    write_flat(tmp_path)
+    lines = flat_sweep("low", 12)
+    lines[3] = lines[3] + " 0.1"
+    write(tmp_path / "flat_low_12.dat", lines)
+    with pytest.raises(MeasureError, match="columns"):
+        measure.flat(str(tmp_path))
+
+
 # span
 
 @pytest.mark.parametrize("gains, count", [

@@ -106,6 +106,11 @@ one 1.32 V and -40 C.
 The benches print more figures that no row judges, for example the copy ratio
 and drain gaps (flat), the largest ratio between the ranges' gains (span), the
 range-change dips and peaks (function) and the start-up peak ratio (startup).
+The flat bench also sweeps codes 0, 4, 8, 12 and 15 in both ranges, one DC
+sweep per code and range, and prints the largest gain deviation over those
+codes (`low_codes_dev_pct`, `high_codes_dev_pct`), the lowest drain voltage of
+M3 (`m3_drain_min_mv`) and the widest drain gaps between M3 and M1 at codes 0
+and 15.
 Each bench was also run once at the crossings of the corners (`make
 crossings`); the results, misses included, are in the Crossings table
 (`doc/crossings.rst`).
