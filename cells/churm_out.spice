@@ -7,16 +7,27 @@ xmc3h IOUT VCASH ODH VSS sg13_hv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=
 
 * added high cascode width, switched by RANGE
 * At code 15 M3H carries 3.6 times M1H's current, and xmc3h alone left M3H's
-* drain at 80 mV (ff, 125 C, 50 uA). With 2.5 times the loop cascode's width
-* it stays above 170 mV, and the drain gap at code 0 is +85 mV. The width is
-* not simply added to xmc3h, because at VGS = 0 an NMOS of 1 um length or
-* more leaks about 14 pA per um of width at ff 125 C, and in the low range
-* that leak from IOUT raises the gain at 10 nA and code 0 by about 1.6% for
-* every 12 um. The added part therefore reaches ODH through a range switch,
-* and in the low range a pull-up lifts its source to VDD, above IOUT.
-xmc3x IOUT VCASH nx VSS sg13_hv_nmos w=36u l=1u ng=6 as=5.4p ad=5.4p ps=45u pd=45u
+* drain at 80 mV (ff, 125 C, 50 uA). With xmc3x beside it M3H's drain stays
+* near 190 mV. The width is not simply added to xmc3h, because at VGS = 0 an
+* NMOS of 1 um length or more leaks about 14 pA per um of width at ff 125 C,
+* and in the low range that leak from IOUT raises the gain at 10 nA and code 0
+* by about 1.6% for every 12 um. xmc3x therefore reaches ODH through a range
+* switch, and in the low range a follower from D1 holds its source about one
+* threshold below D1, so its gate sits well below its source.
+xmc3x IOUT vcasx nx VSS sg13_hv_nmos w=18u l=0.5u ng=3 as=2.7p ad=2.7p ps=22.5u pd=22.5u
 xmcs nx RANGE ODH VSS sg13_hv_nmos w=24u l=0.45u ng=4 as=3.6p ad=3.6p ps=30u pd=30u $ 7 mV at ss -40 C, 50 uA, code 15
-xmcu nx RANGE VDD VDD sg13_hv_pmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ outruns the switch's off current
+xmcw VDD RANGEB nv VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmcu nv D1 nx VSS sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* gate of xmc3x, VCASH in the high range, falling on its own on leaving it
+* Left on VCASH, the added gate slowed the fade of VCASH, and the output dip
+* on leaving the high range came 5 us later (ss, -40 C, 1 uA), after the
+* 20 us settling window. The pull-down is limited like VCASH's own, so the
+* pass gate does not drain VCASH while both conduct at the RANGE edge.
+xtn vcasx RANGE VCASH VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtp vcasx RANGEB VCASH VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtd vcasx RANGEB ntd VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtl ntd IBS VSS VSS sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 1/16 of the sink diode
 
 * Every cascode gate sits at D1 (the low ones always, the high ones in the
 * high range), so each cascode source lands one cascode VGS below D1 at any
