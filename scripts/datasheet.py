@@ -263,7 +263,7 @@ def plot_gain_current(curves, out):
 
     # transistor points of the model bench, the same run as the fit
     for band in ("low", "high"):
-        for code in (0, 8, 15):
+        for code in (0, 4, 8, 12, 15):
             rows = read_table(os.path.join(EXTRACTED, "spec", "model", "tt", "fit", f"whole_{band}_{code}.dat"), 3, names=True)
             axes.semilogx([r[1] for r in rows], [r[2] / r[1] for r in rows], "o" if band == "low" else "s",
                           color="black", markersize=3,
