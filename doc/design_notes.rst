@@ -523,3 +523,50 @@ and the loop bench reads a phase margin of 55.9 deg or more.
 With both repairs, function_corners is met at every corner in the CI run of
 commit 24cb152 (``signoff run signoff/churm.toml``) and at every crossing
 (``make crossings``), and the row has left the pending list.
+
+Gain fell at code 15 in the high range
+--------------------------------------
+
+With the flat bench run at codes 0, 4, 8, 12 and 15, the high-range gain at
+code 15 read 11.43% below its 10 uA value at 50 uA on fast_hot, and 10.15% at
+the same corner with 2.7 V (code 12: 4.56% and 3.82%). M3H carries 3.6 times
+M1H's current at code 15 through an output cascode (``xmc3h``, 24/1) that is a
+copy of the loop cascode on the same gate, so its source, M3H's drain, sat at
+77 to 82 mV and M3H left saturation. (``signoff sim signoff/churm.toml flat
+--corner fast_hot``, with ``--at vdd=2.7``, extracted core.)
+
+Widening ``xmc3h`` itself was tried first. At 48/1 the low-range deviation at
+code 0 rose from 1.80% to 5.01% on fast_hot, because in the low range the
+cascode's gate sits at VSS and an NMOS of 1 um or longer leaks about 14 pA per
+um of width at 125 C from IOUT into the off high segment. A cascode three
+times wider, on the other hand, left a drain gap that grew with current and
+put code 8 at 2.3%. The added width (``xmc3x``, 18/0.5, beside ``xmc3h``) now
+reaches ODH through a range switch, and in the low range a follower from D1
+holds its source about a threshold below D1 while its gate is at VSS, which
+cuts its leak about eightyfold. Its gate comes from VCASH through a pass gate
+and falls on its own when RANGE falls. Left on VCASH, the added gate slowed
+the fade of VCASH and the dip after leaving the high range came 5 us later at
+slow_cold, 30% off after 20 us. A plain pull-down on the pass gate drained
+VCASH at the RANGE edge and took the output to 0.13 of its settled value, so
+the pull-down is limited to a sixteenth of the sink unit current. M3H's
+drain now stays at 174 mV or more at fast_hot, and the high range holds within
+2.1% at every code there.
+
+Model read high at code 15
+--------------------------
+
+The model bench at five codes read the model 3.74% high at code 15 and 50 uA
+in the high range, and 1.9% at code 15 in the low range. The core sweep of
+the fit held each drain 0.62 V above its gate, while the follower gives 0.69
+to 0.72 V in the high range, so the fitted channels carried the sweep's own
+drain compression. M2's and M3's cascode gates also sit at D1, not at a level
+of their own, which the model left out. The fit now takes the follower's
+voltage from a sweep of its own, repeats the core sweep with every cascode
+gate 0.1 V lower for a cascode term of M2 and M3, and sweeps the
+potentiometer at three levels in each range. The VAR law is now two EKV
+halves set by the replica diode, where one power law had left tap errors of
+0.005 at code 15. The largest error over the five codes fell to 0.49% at tt.
+
+With the model's solver loops, Verilator took about 95 s to build the model
+bench and the logic bench, because it unrolls loops of fixed count. The benches
+build with ``--unroll-count 4``, which gives the same outputs in 8 s.
