@@ -260,6 +260,109 @@ def function(folder):
     say("errors", errors)
 
 
+# range bench: RANGE rises at 20 us and falls at 100 us, the run ends at 250 us
+RANGE_CODES = (0, 8, 15)
+RANGE_CURRENTS = (("0.5u", 0.5e-6), ("1u", 1e-6), ("2u", 2e-6))
+RANGE_RISE_US = 20
+RANGE_FALL_US = 100
+RANGE_SUPPLY_BAND = 0.05
+
+
+def change_figures(time, value, change, end, settle=RANGE_SETTLE_US):
+    """Highest and lowest value over the settled value after a change, and the
+    largest relative error from settle us after it up to end. The settled value
+    is the last sample at or before end."""
+    after = [(t, v) for t, v in zip(time, value) if change <= t * 1e6 <= end]
+    late = [v for t, v in after if t * 1e6 >= change + settle]
+    if len(late) < 3:
+        raise MeasureError(f"too few samples after the change at {change} us")
+    final = after[-1][1]
+    if final <= 0:
+        raise MeasureError(f"settled current {final:.4g} A after the change at {change} us is not positive")
+    peak = max(v for t, v in after) / final
+    dip = min(v for t, v in after) / final
+    error = max(abs(v / final - 1) for v in late)
+    return peak, dip, error
+
+
+def supply_return_us(time, supply, start, change, band=RANGE_SUPPLY_BAND):
+    """Time after change until supply stays within band of its mean before
+    start; None if it is still outside at the last sample."""
+    before = [v for t, v in zip(time, supply) if t * 1e6 < start]
+    if len(before) < 3:
+        raise MeasureError(f"too few samples before {start} us")
+    reference = sum(before) / len(before)
+    if reference <= 0:
+        raise MeasureError(f"supply {reference:.4g} A before {start} us is not positive")
+    last = None
+    for k, (t, v) in enumerate(zip(time, supply)):
+        if t * 1e6 >= change and abs(v / reference - 1) > band:
+            last = k
+    if last is None:
+        return 0.0
+    if last == len(time) - 1:
+        return None
+
+    # the first sample of the stay within the band
+    return time[last + 1] * 1e6 - change
+
+
+def range_bench(folder):
+    check_operating_points(folder)
+    errors = 0
+    peaks = []
+    returns = []
+    missing = []
+    for code in RANGE_CODES:
+        for label, current in RANGE_CURRENTS:
+            rows = read_table(os.path.join(folder, f"range_{code}_{label}.dat"), 5)
+            time = [row[0] for row in rows]
+            check_currents([current], [rows[0][1]])
+            end = time[-1] * 1e6
+            if end < RANGE_FALL_US + RANGE_SETTLE_US:
+                raise MeasureError(f"range_{code}_{label}: the run ends at {end:.1f} us")
+
+            # steady low range before the first change
+            steady = [row[3] for row in rows if RANGE_RISE_US / 2 <= row[0] * 1e6 < RANGE_RISE_US]
+            if len(steady) < 3 or (max(steady) - min(steady)) > 0.01 * abs(steady[-1]):
+                raise MeasureError(f"range_{code}_{label}: the low range is not settled before {RANGE_RISE_US} us")
+
+            next_stage = [row[3] for row in rows]
+            for direction, change, stop in (("low to high", RANGE_RISE_US, RANGE_FALL_US),
+                                             ("high to low", RANGE_FALL_US, end)):
+                peak, dip, error = change_figures(time, next_stage, change, stop)
+                faults = []
+                if dip < RANGE_FLOOR:
+                    faults.append(f"falls below {RANGE_FLOOR:g} of its settled value")
+                if error > RANGE_TOLERANCE:
+                    faults.append(f"more than {RANGE_TOLERANCE:.0%} off {RANGE_SETTLE_US} us later")
+                errors += len(faults)
+                peaks.append(peak)
+                print(f"code {code}, {label}A, {direction}: peak {peak:.3f}, dip {dip:.3f}, "
+                      f"{error:.2%} off after {RANGE_SETTLE_US} us, {', '.join(faults) or 'ok'}", flush=True)
+                say("peak", peak)
+                say("dip", dip)
+                say("error_pct", error * 100)
+
+            # Take the input current off three times, for the input branch and
+            # its two copies. The output pin current does not come from VDD, and
+            # less it the supply at code 15 and 2 uA falls to about zero.
+            supply = [row[4] - 3 * row[1] for row in rows]
+            back = supply_return_us(time, supply, RANGE_RISE_US, RANGE_FALL_US)
+            if back is None:
+                missing.append(f"code {code}, {label}A")
+                print(f"code {code}, {label}A: supply not back within {RANGE_SUPPLY_BAND:.0%} "
+                      f"by the end of the run, {end - RANGE_FALL_US:.0f} us after RANGE fell", flush=True)
+            else:
+                returns.append(back)
+                say("supply_return_us", back)
+    say("peak_max", max(peaks))
+    say("errors", errors)
+    if missing:
+        raise MeasureError(f"supply not back by the end of the run: {'; '.join(missing)}")
+    say("supply_return_max_us", max(returns))
+
+
 STARTUP_CASES = ["fast", "slow", "late"] + [f"dip{level}_{hold}" for level in ("0", "1.0", "1.8") for hold in ("10u", "1m")]
 
 
@@ -301,7 +404,8 @@ def idd(folder):
     print("operating points converged", flush=True)
 
 
-COMMANDS = {"idd": idd, "flat": flat, "span": span, "mismatch": mismatch, "bw": bw, "loop": loop, "function": function, "startup": startup}
+COMMANDS = {"idd": idd, "flat": flat, "span": span, "mismatch": mismatch, "bw": bw, "loop": loop, "function": function,
+            "startup": startup, "range": range_bench}
 
 
 def main(argv):

@@ -340,6 +340,131 @@ def test_function_counts_range_faults(tmp_path, capsys, dip, late, count):
     assert f"range_error_pct = {abs(late - 1) * 100:.6g}\n" in out
 
 
+# range bench
+
+def bench_rows(peak=1.0, dip=1.0, late=1.0, supply_back=20, settled=True):
+    """Rows of a range bench case every microsecond to 250 us: time, input,
+    output, next-stage current and VDD current. The next stage carries 2 uA,
+    peaks 1 us after RANGE rises, dips 1 us after it falls, and is late by the
+    factor late 25 us after it falls. The supply sits at 3.6 uA above three
+    times the input, 30 uA more in the high range, and supply_back us after
+    RANGE falls it is back."""
+    rows = []
+    for k in range(251):
+        next_stage = 2e-6
+        if k == 21:
+            next_stage *= peak
+        if k == 101:
+            next_stage *= dip
+        if k == 125:
+            next_stage *= late
+        if not settled and k == 15:
+            next_stage *= 1.1
+        extra = 30e-6 if 20 <= k < 100 + supply_back else 0.0
+        rows.append(f"{k * 1e-6:.6e} 1e-06 {next_stage:.6e} {next_stage:.6e} {3.6e-6 + 3e-6 + extra:.6e}")
+    return rows
+
+
+def write_bench(folder, cases=None, log=("Initial Transient Solution",)):
+    write(folder / "run.log", list(log))
+    for code in measure.RANGE_CODES:
+        for label, _ in measure.RANGE_CURRENTS:
+            kind = (cases or {}).get((code, label), {})
+            current = {"0.5u": 0.5e-6, "1u": 1e-6, "2u": 2e-6}[label]
+            lines = [line.replace(" 1e-06 ", f" {current:.6e} ", 1) for line in bench_rows(**kind)]
+            write(folder / f"range_{code}_{label}.dat", lines)
+
+
+def test_change_figures_known_answer():
+    time = [k * 1e-6 for k in range(101)]
+    value = [1.0] * 101
+    value[21], value[22], value[45] = 1.4, 0.7, 1.03
+    peak, dip, error = measure.change_figures(time, value, 20, 100)
+    assert (peak, dip, error) == pytest.approx((1.4, 0.7, 0.03))
+
+
+@pytest.mark.parametrize("first, second", [(1.3, 1.6), (1.6, 1.3)])
+def test_change_figures_pick_the_highest_peak(first, second):
+    time = [k * 1e-6 for k in range(101)]
+    value = [1.0] * 101
+    value[21], value[30] = first, second
+    assert measure.change_figures(time, value, 20, 100)[0] == pytest.approx(1.6)
+
+
+def test_change_figures_without_late_samples_fail():
+    time = [k * 1e-6 for k in range(30)]
+    with pytest.raises(MeasureError, match="too few"):
+        measure.change_figures(time, [1.0] * 30, 20, 100)
+
+
+@pytest.mark.parametrize("back, expected", [(0, 0.0), (40, 40.0), (70, 70.0)])
+def test_supply_return_known_answer(back, expected):
+    time = [k * 1e-6 for k in range(251)]
+    supply = [4e-6 + (30e-6 if 20 <= k < 100 + back else 0.0) for k in range(251)]
+    assert measure.supply_return_us(time, supply, 20, 100) == pytest.approx(expected, abs=1.01)
+
+
+def test_supply_return_still_high_at_the_end_is_none():
+    time = [k * 1e-6 for k in range(251)]
+    supply = [4e-6 if k < 20 else 5e-6 for k in range(251)]
+    assert measure.supply_return_us(time, supply, 20, 100) is None
+
+
+def test_range_bench_clean_cases(tmp_path, capsys):
+    write_bench(tmp_path)
+    measure.range_bench(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "errors = 0\n" in out
+    assert "peak_max = 1\n" in out
+    assert "supply_return_max_us = 20\n" in out
+
+
+@pytest.mark.parametrize("where", [((0, "0.5u"), (15, "2u")), ((15, "2u"), (0, "0.5u"))])
+def test_range_bench_counts_and_picks_the_worst(tmp_path, capsys, where):
+    write_bench(tmp_path, {where[0]: {"peak": 2.5, "dip": 0.4, "supply_back": 60},
+                           where[1]: {"peak": 1.2, "late": 1.05, "supply_back": 30}})
+    measure.range_bench(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "peak_max = 2.5\n" in out
+    assert "errors = 2\n" in out
+    assert "supply_return_max_us = 60\n" in out
+
+
+def test_range_bench_supply_not_back_fails(tmp_path, capsys):
+    write_bench(tmp_path, {(8, "1u"): {"supply_back": 200}})
+    with pytest.raises(MeasureError, match="supply not back"):
+        measure.range_bench(str(tmp_path))
+    assert "errors = 0\n" in capsys.readouterr().out
+
+
+def test_range_bench_unsettled_start_fails(tmp_path):
+    write_bench(tmp_path, {(8, "1u"): {"settled": False}})
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.range_bench(str(tmp_path))
+
+
+def test_range_bench_missing_case_fails(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / "range_15_1u.dat").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        measure.range_bench(str(tmp_path))
+
+
+def test_range_bench_garbled_case_fails(tmp_path):
+    write_bench(tmp_path)
+    write(tmp_path / "range_0_2u.dat", ["0 1e-06 2e-06 2e-06"])
+    with pytest.raises(MeasureError, match="columns"):
+        measure.range_bench(str(tmp_path))
+
+
+def test_range_bench_wrong_input_fails(tmp_path):
+    write_bench(tmp_path)
+    lines = bench_rows()
+    write(tmp_path / "range_8_2u.dat", lines)
+    with pytest.raises(MeasureError, match="pin current"):
+        measure.range_bench(str(tmp_path))
+
+
 # start-up
 
 def startup_rows(supply_at, out_at, overshoot=1.0, dip=None):
