@@ -349,8 +349,8 @@ vd2 d2 d2s 0
 bd2 d2s 0 V = v(g) + {DRAIN_ABOVE_GATE}
 viout iout 0 {{vdd - 0.9}}
 * followers and VARs off, every gate on the swept source
-xcore vdd 0 d1 d2 0 0 g g g mid1 mid2 0 0 d1 vcash odl odh churm_core
-xout vdd 0 rng rngb ibs d1 odl odh iout vcash churm_out
+xcore vdd 0 d1 d2 0 0 g g g mid1 mid2 0 0 d1 d1 odl odh sh churm_core
+xout vdd 0 rng rngb ibs d1 odl odh iout sh churm_out
 .control
 set wr_singlescale
 set wr_vecnames
@@ -423,7 +423,7 @@ vp2 sense2 ictrl2 0
 xvc1 vdd 0 mid1 vr1 ibv1 sense1 g1 churm_varctl
 xvc2 vdd 0 mid2 vr2 ibv2 sense2 g2 churm_varctl
 * diode gates held at their level, followers off
-xcore vdd 0 d1 d2 0 0 g1 g2 gx mid1 mid2 vr1 vr2 d1 0 d1 d1 churm_core
+xcore vdd 0 d1 d2 0 0 g1 g2 gx mid1 mid2 vr1 vr2 d1 0 d1 d1 0 churm_core
 vg1 g1 0 {gate1:.6f}
 vg2 g2 0 {gate2:.6f}
 vd1 d1 0 {gate1 + DRAIN_ABOVE_GATE:.6f}

@@ -24,9 +24,9 @@ xvc2 VDD VSS mid2 vr2 ibv2 ictrl2 g2 churm_varctl
 
 * signal path
 xdup  VDD VSS IIN I1 I2 churm_dup
-xcore VDD VSS D1 D2 F1 F2 g1 g2 gx mid1 mid2 vr1 vr2 D1 vcash odl odh churm_core
+xcore VDD VSS D1 D2 F1 F2 g1 g2 gx mid1 mid2 vr1 vr2 D1 D1 odl odh sh churm_core
 xsink VDD VSS ibs rng rngb g1 g2 D1 D2 churm_sink
-xout  VDD VSS rng rngb ibs D1 odl odh IOUT vcash churm_out
+xout  VDD VSS rng rngb ibs D1 odl odh IOUT sh churm_out
 
 * estimated wire loads
 cw1 D1 VSS 40f

@@ -1,5 +1,5 @@
 * churm_core
-.subckt churm_core VDD VSS D1 D2 F1 F2 G1 G2 GX MID1 MID2 VR1 VR2 VCASL VCASH ODL ODH
+.subckt churm_core VDD VSS D1 D2 F1 F2 G1 G2 GX MID1 MID2 VR1 VR2 VCASL VCASH ODL ODH SH
 
 * low segment, unit 56/5 (280 um^2 for 1.2 % at -40 C, IC 0.3 at 1 uA)
 xm2l  s2l G2 VSS VSS sg13_hv_nmos w=56u l=5u ng=2 as=8.4p ad=8.4p ps=57u pd=57u
@@ -13,15 +13,16 @@ xm3lc ODL GX VSS VSS sg13_hv_nmos w=56u l=5u ng=2 as=8.4p ad=8.4p ps=57u pd=57u
 xm3ld ODL GX VSS VSS sg13_hv_nmos w=56u l=5u ng=2 as=8.4p ad=8.4p ps=57u pd=57u
 
 * high segment, unit 343/0.7 (490 squares, IC 0.3 at 50 uA with the low unit)
-xm2h  s2h G2 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
-xm1ha s1h G1 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
-xm1hb s1h G1 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
-xm1hc s1h G1 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
-xm1hd s1h G1 VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
-xm3ha ODH GX VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
-xm3hb ODH GX VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
-xm3hc ODH GX VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
-xm3hd ODH GX VSS VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+* Their common source SH joins and leaves them by one factor for all three.
+xm2h s2h G2 SH VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm1ha s1h G1 SH VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm1hb s1h G1 SH VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm1hc s1h G1 SH VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm1hd s1h G1 SH VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm3ha ODH GX SH VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm3hb ODH GX SH VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm3hc ODH GX SH VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
+xm3hd ODH GX SH VSS sg13_hv_nmos w=343u l=0.7u ng=16 as=51p ad=51p ps=360u pd=360u
 
 * loop cascodes, matched to the output cascodes in churm_out
 xmc1l D1 VCASL s1l VSS sg13_hv_nmos w=40u l=1u ng=2 as=6p ad=6p ps=42u pd=42u

@@ -1,39 +1,38 @@
 * churm_out
-.subckt churm_out VDD VSS RANGE RANGEB IBS D1 ODL ODH IOUT VCASH
+.subckt churm_out VDD VSS RANGE RANGEB IBS D1 ODL ODH IOUT SH
 
 * output cascodes, matched to the loop cascodes in churm_core
 xmc3l IOUT D1 ODL VSS sg13_hv_nmos w=40u l=1u ng=2 as=6p ad=6p ps=42u pd=42u
-xmc3h IOUT VCASH ODH VSS sg13_hv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
+xmc3h IOUT D1 ODH VSS sg13_hv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
 
-* Every cascode gate sits at D1 (the low ones always, the high ones in the
-* high range), so each cascode source lands one cascode VGS below D1 at any
-* corner and current. A fixed bias left the loop cascodes in triode where
-* D1 falls to 0.45 V (ff, 125 C).
+* Every cascode gate sits at D1, so each cascode source lands one cascode VGS
+* below D1 at any corner and current. A fixed bias left the loop cascodes in
+* triode where D1 falls to 0.45 V (ff, 125 C).
 
-* high cascodes follow D1 in the high range, held at VSS in the low range
-* 0.5 square keeps the off leakage from D1 near 6 pA at ff 125 C
-xmsn D1 join  VCASH VSS sg13_hv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmsp D1 joinb VCASH VDD sg13_hv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmsd VCASH RANGEB nsd VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* high segment source
+* The high cascodes stay on in both ranges, and the flipped follower xmf, xms
+* holds SH at ramp less one VGS of xmf. In the low range the ramp rests on
+* the clamp xmr, whose current density is far above that of xmf, so SH sits
+* near n UT ln(density ratio) (0.11 V at tt) and the high segments carry a
+* fixed share of each diode. Entering the high range the ramp falls at 1/125
+* of the sink unit into about 1 pF and SH follows to VSS, which scales the
+* three high segments alike. Leaving it, the ramp rises at the low-range
+* current and SH follows back up.
 
-* Leaving the high range, VCASH falls at a sixteenth of the sink unit current,
-* over about 5 us, so the high segments fade out while the loops move G1 and G2
-* up by n UT ln 45. A step drop took the output to a seventh for 1.5 us.
-xmsl nsd IBS VSS VSS sg13_hv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 1/16 of the sink diode
+* bias, 1/64 of the sink unit
+xpbn pb IBS VSS VSS sg13_hv_nmos w=1u l=32u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpbp pb pb VDD VDD sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* join delay
-* Entering the high range, joinb falls at an eighth of the sink unit current
-* and the gate to D1 closes as joinb crosses the inverter threshold, 0.3 to
-* 0.5 us after RANGE. By then the followers, on their tenfold sink current,
-* have taken G1 and G2 most of the way down, so the high segments join near
-* their settled share. Joined at once they pulled D1 down, and the output
-* spiked and then fell to 0.47 of its settled value at slow_cold. Joined
-* after 1 us they come too late, because the re-settling VAR drive then dips
-* the output to 0.44. Leaving the high range, joinb rises at once.
-xjbu joinb RANGE VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xjbd joinb RANGE nj VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xjbl nj IBS VSS VSS sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 1/8 of the sink diode
-xcj joinb VSS cap_cmim w=3u l=3u $ 13 fF of the roughly 28 fF on joinb
-xjip join joinb VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xjin join joinb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* follower
+xmib y pb VDD VDD sg13_hv_pmos w=8u l=10u ng=4 as=2.4p ad=2.4p ps=17.2u pd=17.2u
+xmf y ramp SH VSS sg13_hv_nmos w=20u l=1u ng=2 as=3p ad=3p ps=22u pd=22u
+xms SH y VSS VSS sg13_hv_nmos w=200u l=0.5u ng=20 as=30p ad=30p ps=220u pd=220u
+
+* ramp clamp, charge in the low range and discharge in the high range
+xmr ramp ramp VSS VSS sg13_hv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmiu nu pb VDD VDD sg13_hv_pmos w=4u l=10u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xsu ramp RANGE nu VDD sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xsd ramp RANGE nd VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmid nd IBS VSS VSS sg13_hv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xcr ramp VSS cap_cmim w=26u l=26u
 .ends
