@@ -19,8 +19,10 @@ r0 p0 code0 1k
 rr pr range 1k
 
 * The 1 TOhm shunt (1 pA at 1 V) lets the operating point converge at code 0,
-* as in the idd bench.
-.option rshunt=1e12
+* as in the idd bench. Without the tighter current and charge tolerances the
+* transient stopped on "timestep too small" at slow_cold about 13 ns after
+* RANGE rose, at pgate, rtop or ibd of churm_bias in seven of the nine cases.
+.option rshunt=1e12 abstol=1e-13 chgtol=1e-16
 iin nin 0 {iin}
 cin nin 0 1p
 rin nin 0 {100/iin}
