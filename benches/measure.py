@@ -266,6 +266,8 @@ RANGE_CURRENTS = (("0.5u", 0.5e-6), ("1u", 1e-6), ("2u", 2e-6))
 RANGE_RISE_US = 20
 RANGE_FALL_US = 100
 RANGE_SUPPLY_BAND = 0.05
+RANGE_STEADY_US = 20
+RANGE_STEADY_BAND = 0.005
 
 
 def change_figures(time, value, change, end, settle=RANGE_SETTLE_US):
@@ -283,6 +285,17 @@ def change_figures(time, value, change, end, settle=RANGE_SETTLE_US):
     dip = min(v for t, v in after) / final
     error = max(abs(v / final - 1) for v in late)
     return peak, dip, error
+
+
+def window_spread(time, value, end, span=RANGE_STEADY_US):
+    """Spread (highest less lowest) over the last span us up to end, relative
+    to the value at end."""
+    tail = [v for t, v in zip(time, value) if end - span <= t * 1e6 <= end]
+    if len(tail) < 3:
+        raise MeasureError(f"too few samples in the {span} us before {end} us")
+    if tail[-1] <= 0:
+        raise MeasureError(f"current {tail[-1]:.4g} A at {end} us is not positive")
+    return (max(tail) - min(tail)) / tail[-1]
 
 
 def supply_return_us(time, supply, start, change, band=RANGE_SUPPLY_BAND):
@@ -313,6 +326,7 @@ def range_bench(folder):
     peaks = []
     returns = []
     missing = []
+    unsteady = []
     for code in RANGE_CODES:
         for label, current in RANGE_CURRENTS:
             rows = read_table(os.path.join(folder, f"range_{code}_{label}.dat"), 5)
@@ -331,6 +345,14 @@ def range_bench(folder):
             for direction, change, stop in (("low to high", RANGE_RISE_US, RANGE_FALL_US),
                                              ("high to low", RANGE_FALL_US, end)):
                 peak, dip, error = change_figures(time, next_stage, change, stop)
+
+                # The settled value is the window's last sample, so a window
+                # that ends mid-transient would give wrong figures.
+                spread = window_spread(time, next_stage, stop)
+                if spread > RANGE_STEADY_BAND:
+                    unsteady.append(f"code {code}, {label}A, {direction}")
+                    print(f"code {code}, {label}A, {direction}: moves {spread:.2%} over the last "
+                          f"{RANGE_STEADY_US} us of its window", flush=True)
                 faults = []
                 if dip < RANGE_FLOOR:
                     faults.append(f"falls below {RANGE_FLOOR:g} of its settled value")
@@ -358,6 +380,8 @@ def range_bench(folder):
                 say("supply_return_us", back)
     say("peak_max", max(peaks))
     say("errors", errors)
+    if unsteady:
+        raise MeasureError(f"not steady at the end of the window: {'; '.join(unsteady)}")
     if missing:
         raise MeasureError(f"supply not back by the end of the run: {'; '.join(missing)}")
     say("supply_return_max_us", max(returns))

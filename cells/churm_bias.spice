@@ -69,17 +69,25 @@ xmh_ibv2 hi_ibv2 pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=2
 xsn_ibv2 IBV2 slow hi_ibv2 VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * slow exit from the high range for the DAC and VAR drive currents
-* Leaving the high range, the switch gates of the IBD, IBV1 and IBV2 adders
-* fall from VDD at about 0.7 nA into 2 pF (0.35 V/ms), so the control
-* currents reach their low-range value 3 to 8 ms later. A tenfold step
-* over-sinks the replica node of churm_varctl, whose large matching mirrors
-* lag their currents, and turns both VARs off for about 30 us. A fall over
-* tens of microseconds still moves the tap by 6 %, because the gate and
-* follower charge of both VARs flows into GX while the low-range
-* potentiometer is weak.
-xsu slow RANGEB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* In the high range the switch gate rests one diode drop of xscl above a
+* replica of IBD,
+* a little above where the switches pass their whole adder, so the fade
+* starts as RANGE falls. The gate then falls at about 2.7 nA into 0.3 pF.
+* IBD and IBV fall with their adders, so the fade is about twice n UT over
+* that slope. A step over-sinks the replica node of churm_varctl and turns both
+* VARs off, and the old fall from VDD left the adders on for 3 to 8 ms.
+xsu slow RANGEB sup VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsus sup pgate VDD VDD sg13_hv_pmos w=10u l=10u ng=10 as=3p ad=3p ps=26u pd=26u $ IBD in the high range, raises the gate within 0.5 us
+xscl slow slow cl VSS sg13_hv_nmos w=8u l=1u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u $ 2.5 times the density of the switches at their whole adder
+* Open the clamp as RANGE falls, or it would drain the gate within 1 us.
+xscs cl RANGE rep VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* IBD replica, four DAC units at the current of the IBD diode
+xrpa rep rep VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xrpb rep rep VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xrpc rep rep VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xrpd rep rep VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xsd slow RANGEB ramp VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xsl ramp ngate VSS VSS sg13_hv_nmos w=0.5u l=30u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ 1/150 of xmn1, 0.7 nA at tt
-xcs2 slow VSS cap_cmim w=36u l=36u
+xsl ramp ngate VSS VSS sg13_hv_nmos w=2u l=30u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 1/37 of xmn1, 2.7 nA at tt
+xcs2 slow VSS cap_cmim w=13u l=13u
 .ends churm_bias
 

@@ -14,10 +14,12 @@ xmc3h IOUT D1 ODH VSS sg13_hv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
 * holds SH at ramp less one VGS of xmf. In the low range the ramp rests on
 * the clamp xmr, whose current density is far above that of xmf, so SH sits
 * near n UT ln(density ratio) (0.11 V at tt) and the high segments carry a
-* fixed share of each diode. Entering the high range the ramp falls at 1/125
+* fixed share of each diode. Entering the high range the ramp falls at 1/32
 * of the sink unit into about 1 pF and SH follows to VSS, which scales the
-* three high segments alike. Leaving it, the ramp rises at the low-range
-* current and SH follows back up.
+* three high segments alike. In the high range the ramp rests where the
+* replica diode xmk carries the trickle of xmik, about 40 mV below the
+* follower's threshold, so SH starts to rise soon after RANGE falls. The
+* ramp used to fall to 80 mV there and left SH at VSS for over 100 us.
 
 * bias, 1/64 of the sink unit
 xpbn pb IBS VSS VSS sg13_hv_nmos w=1u l=32u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -29,10 +31,12 @@ xmf y ramp SH VSS sg13_hv_nmos w=20u l=1u ng=2 as=3p ad=3p ps=22u pd=22u
 xms SH y VSS VSS sg13_hv_nmos w=200u l=0.5u ng=20 as=30p ad=30p ps=220u pd=220u
 
 * ramp clamp, charge in the low range and discharge in the high range
-xmr ramp ramp VSS VSS sg13_hv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmr ramp ramp VSS VSS sg13_hv_nmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmiu nu pb VDD VDD sg13_hv_pmos w=4u l=10u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xsu ramp RANGE nu VDD sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xsd ramp RANGE nd VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmid nd IBS VSS VSS sg13_hv_nmos w=0.5u l=32u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmk ramp ramp nk VSS sg13_hv_nmos w=8u l=1u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xsd nk RANGE nd VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmid nd IBS VSS VSS sg13_hv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmik ramp pb VDD VDD sg13_hv_pmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xcr ramp VSS cap_cmim w=26u l=26u
 .ends

@@ -342,7 +342,7 @@ def test_function_counts_range_faults(tmp_path, capsys, dip, late, count):
 
 # range bench
 
-def bench_rows(peak=1.0, dip=1.0, late=1.0, supply_back=20, settled=True):
+def bench_rows(peak=1.0, dip=1.0, late=1.0, supply_back=20, settled=True, drift=0.0):
     """Rows of a range bench case every microsecond to 250 us: time, input,
     output, next-stage current and VDD current. The next stage carries 2 uA,
     peaks 1 us after RANGE rises, dips 1 us after it falls, and is late by the
@@ -360,6 +360,8 @@ def bench_rows(peak=1.0, dip=1.0, late=1.0, supply_back=20, settled=True):
             next_stage *= late
         if not settled and k == 15:
             next_stage *= 1.1
+        if k >= 240:
+            next_stage *= 1 + drift * (k - 239)
         extra = 30e-6 if 20 <= k < 100 + supply_back else 0.0
         rows.append(f"{k * 1e-6:.6e} 1e-06 {next_stage:.6e} {next_stage:.6e} {3.6e-6 + 3e-6 + extra:.6e}")
     return rows
@@ -441,6 +443,26 @@ def test_range_bench_unsettled_start_fails(tmp_path):
     write_bench(tmp_path, {(8, "1u"): {"settled": False}})
     with pytest.raises(MeasureError, match="not settled"):
         measure.range_bench(str(tmp_path))
+
+
+@pytest.mark.parametrize("spread, expected", [([1.0, 1.0, 1.0], 0.0), ([1.0, 1.02, 1.0], 0.02), ([1.02, 0.99, 1.0], 0.03)])
+def test_window_spread_known_answer(spread, expected):
+    time = [k * 1e-6 for k in range(101)]
+    value = [1.0] * 98 + spread
+    assert measure.window_spread(time, value, 100) == pytest.approx(expected)
+
+
+def test_window_spread_without_samples_fails():
+    time = [k * 1e-6 for k in range(50)]
+    with pytest.raises(MeasureError, match="too few"):
+        measure.window_spread(time, [1.0] * 50, 100)
+
+
+def test_range_bench_unsteady_window_fails(tmp_path, capsys):
+    write_bench(tmp_path, {(15, "0.5u"): {"drift": 0.001}})
+    with pytest.raises(MeasureError, match="not steady"):
+        measure.range_bench(str(tmp_path))
+    assert "code 15, 0.5uA, high to low: moves" in capsys.readouterr().out
 
 
 def test_range_bench_missing_case_fails(tmp_path):
