@@ -1,5 +1,5 @@
 * churm_bias
-.subckt churm_bias VDD VSS RANGE RANGEB IBS IBD IBV1 IBV2
+.subckt churm_bias VDD VSS RANGE RANGEB IBS IBD IBV1 IBV2 IBR
 
 * beta multiplier core
 * NMOS unit 10u/4u, weak inversion at 100 nA, about 1 mV sigma offset against the 59 mV across the resistor
@@ -56,38 +56,53 @@ xmo_ibv2 IBV2 pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u
 * The gate is placed in the drain because a drop in the source would shift VSG and the range ratio.
 * Switches are 2u/0.6u, a few mV drop at 0.9 uA, not minimum length to keep leakage low when hot.
 xmh_ibs hi_ibs pgate VDD VDD sg13_hv_pmos w=18u l=10u ng=18 as=5.4p ad=5.4p ps=46.8u pd=46.8u
-xsp_ibs IBS RANGEB hi_ibs VDD sg13_hv_pmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsn_ibs IBS RANGE hi_ibs VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_ibs IBS slow hi_ibs VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 xmh_ibd hi_ibd pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=23.4u pd=23.4u
 xsn_ibd IBD slow hi_ibd VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 xmh_ibv1 hi_ibv1 pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=23.4u pd=23.4u
-xsn_ibv1 IBV1 slow hi_ibv1 VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_ibv1 IBV1 slowv hi_ibv1 VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 xmh_ibv2 hi_ibv2 pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=23.4u pd=23.4u
-xsn_ibv2 IBV2 slow hi_ibv2 VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsn_ibv2 IBV2 slowv hi_ibv2 VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* slow exit from the high range for the DAC and VAR drive currents
-* In the high range the switch gate rests one diode drop of xscl above a
-* replica of IBD,
-* a little above where the switches pass their whole adder, so the fade
-* starts as RANGE falls. The gate then falls at about 2.7 nA into 0.3 pF.
-* IBD and IBV fall with their adders, so the fade is about twice n UT over
-* that slope. A step over-sinks the replica node of churm_varctl and turns both
-* VARs off, and the old fall from VDD left the adders on for 3 to 8 ms.
+* adder switch gate
+* Every adder, the follower sinks' included, passes through an NMOS switch
+* whose gate is the ramp node slow, so the sink and control currents rise and
+* fall together. Entering the high range, slow rises at about 50 mV/us from
+* its low-range rest to the clamp xscl, and the adders come in over about
+* 10 us. Leaving it, slow falls at about 6 mV/us, and the adders stay whole
+* for the first few microseconds while the high segments leave, then fade.
 xsu slow RANGEB sup VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsus sup pgate VDD VDD sg13_hv_pmos w=10u l=10u ng=10 as=3p ad=3p ps=26u pd=26u $ IBD in the high range, raises the gate within 0.5 us
-xscl slow slow cl VSS sg13_hv_nmos w=8u l=1u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u $ 2.5 times the density of the switches at their whole adder
+xsus sup pgate VDD VDD sg13_hv_pmos w=1u l=40u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xscl slow slow cl VSS sg13_hv_nmos w=1u l=27u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * Open the clamp as RANGE falls, or it would drain the gate within 1 us.
 xscs cl RANGE rep VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* IBD replica, four DAC units at the current of the IBD diode
-xrpa rep rep VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xrpb rep rep VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xrpc rep rep VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xrpd rep rep VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xrp rep rep VSS VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sink diode replica at its high-range density
 xsd slow RANGEB ramp VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xsl ramp ngate VSS VSS sg13_hv_nmos w=2u l=30u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 1/37 of xmn1, 2.7 nA at tt
-xcs2 slow VSS cap_cmim w=13u l=13u
-.ends churm_bias
+xsl ramp ngate VSS VSS sg13_hv_nmos w=1u l=50u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xcs2 slow VSS cap_cmim w=8u l=8u
 
+* VAR drive adder switch gate
+xsuv slowv RANGEB supv VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsusv supv pgate VDD VDD sg13_hv_pmos w=1u l=40u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xsclv slowv slowv clv VSS sg13_hv_nmos w=1u l=27u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xscsv clv RANGE rep VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsdv slowv RANGEB rampv VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xslv rampv ngate VSS VSS sg13_hv_nmos w=1u l=5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xcsv slowv VSS cap_cmim w=8u l=8u
+xlfv VDD vlref slowv VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* low-range rest of slow
+* The follower xlf holds slow a few n UT below the point where the switches
+* start to pass, so entering the high range starts with no dead time.
+xlq vlref pgate VDD VDD sg13_hv_pmos w=1u l=40u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xlr vlref vlref lr1 VSS sg13_hv_nmos w=5u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xlc lr1 lr1 lr2 VSS sg13_hv_nmos w=80u l=0.6u ng=4 as=12p ad=12p ps=86u pd=86u
+xlp lr2 lr2 VSS VSS sg13_hv_nmos w=20u l=4u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
+xlf VDD vlref slow VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* reference current for the SH ramp of churm_out, 1/80 of xmn1
+xmo_ibr IBR ngate VSS VSS sg13_hv_nmos w=1u l=32u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+.ends churm_bias

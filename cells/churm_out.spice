@@ -1,5 +1,5 @@
 * churm_out
-.subckt churm_out VDD VSS RANGE RANGEB IBS D1 ODL ODH IOUT SH
+.subckt churm_out VDD VSS RANGE RANGEB IBS D1 ODL ODH IOUT SH IBR
 
 * output cascodes, matched to the loop cascodes in churm_core
 xmc3l IOUT D1 ODL VSS sg13_hv_nmos w=40u l=1u ng=2 as=6p ad=6p ps=42u pd=42u
@@ -21,22 +21,35 @@ xmc3h IOUT D1 ODH VSS sg13_hv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
 * follower's threshold, so SH starts to rise soon after RANGE falls. The
 * ramp used to fall to 80 mV there and left SH at VSS for over 100 us.
 
-* bias, 1/64 of the sink unit
-xpbn pb IBS VSS VSS sg13_hv_nmos w=1u l=32u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpbp pb pb VDD VDD sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* bias from the reference, the same in both ranges
+xpbp IBR IBR VDD VDD sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnbp nb IBR VDD VDD sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnbn nb nb VSS VSS sg13_hv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * follower
-xmib y pb VDD VDD sg13_hv_pmos w=8u l=10u ng=4 as=2.4p ad=2.4p ps=17.2u pd=17.2u
+xmib y IBR VDD VDD sg13_hv_pmos w=8u l=10u ng=4 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 xmf y ramp SH VSS sg13_hv_nmos w=20u l=1u ng=2 as=3p ad=3p ps=22u pd=22u
 xms SH y VSS VSS sg13_hv_nmos w=200u l=0.5u ng=20 as=30p ad=30p ps=220u pd=220u
+* Clamp y two diodes up in the high range. Left at VDD, y took microseconds
+* to come down when the ramp rose, and SH then jumped by 70 mV in 2 us.
+xyc1 y y yc VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xyc2 yc yc VSS VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* ramp clamp, charge in the low range and discharge in the high range
+* ramp, charged in the low range and discharged in the high range
 xmr ramp ramp VSS VSS sg13_hv_nmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmiu nu pb VDD VDD sg13_hv_pmos w=4u l=10u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmiu nu IBR VDD VDD sg13_hv_pmos w=8u l=10u ng=4 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 xsu ramp RANGE nu VDD sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmk ramp ramp nk VSS sg13_hv_nmos w=8u l=1u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xsd nk RANGE nd VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmid nd IBS VSS VSS sg13_hv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmik ramp pb VDD VDD sg13_hv_pmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xcr ramp VSS cap_cmim w=26u l=26u
+xsd ramp RANGE nd VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmid nd nb VSS VSS sg13_hv_nmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xcr ramp VSS cap_cmim w=14u l=14u
+
+* high-range rest of the ramp
+* The follower xkf holds the ramp about 1.5 n UT below the point where xmf
+* conducts its bias, so SH sits at VSS and starts to rise soon after RANGE
+* falls. A clamp diode in the discharge path slowed the last 0.1 V of the
+* fall to tens of microseconds.
+xkq vk IBR VDD VDD sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xkb vk vk ka VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ xkf at its current density
+xka ka ka VSS VSS sg13_hv_nmos w=88u l=1u ng=4 as=13.2p ad=13.2p ps=92u pd=92u $ xmf at 1/18 of its current density
+xkf VDD vk ramp VSS sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 .ends

@@ -39,7 +39,7 @@ xnc close RANGEB nl VSS sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6
 * Five times IBS, because IBS is already at its low-range value when close
 * falls. At half of IBS the switches stayed on for about 12 us, and the loops
 * faded the high segments out against the whole 20 pF.
-xnl nl IBS VSS VSS sg13_hv_nmos w=40u l=4u ng=4 as=6p ad=6p ps=44u pd=44u
+xnl nl IBS VSS VSS sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * hold switch drive, break-before-make
 * hold falls with RANGE, before close has risen, and rises only once close
