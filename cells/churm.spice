@@ -17,7 +17,7 @@ xls0 VDD VDDD VSS CODE0 c0 c0b VDD VSS churm_ls
 xlsr VDD VDDD VSS RANGE rng rngb VDD VSS churm_ls
 
 * bias and tap control
-xbias VDD VSS rng rngb ibs ibd ibv1 ibv2 ibr churm_bias
+xbias VDD VSS rng rngb ibs ibd ibv1 ibv2 ibr go churm_bias
 xdac VDD VSS ibd c3 c2 c1 c0 c3b c2b c1b c0b ictrl1 ictrl2 churm_dac
 xvc1 VDD VSS mid1 vr1 ibv1 ictrl1 g1 churm_varctl
 xvc2 VDD VSS mid2 vr2 ibv2 ictrl2 g2 churm_varctl
@@ -26,7 +26,7 @@ xvc2 VDD VSS mid2 vr2 ibv2 ictrl2 g2 churm_varctl
 xdup  VDD VSS IIN I1 I2 churm_dup
 xcore VDD VSS D1 D2 F1 F2 g1 g2 gx mid1 mid2 vr1 vr2 D1 D1 odl odh sh churm_core
 xsink VDD VSS ibs rng rngb g1 g2 D1 D2 churm_sink
-xout  VDD VSS rng rngb ibs D1 odl odh IOUT sh ibr churm_out
+xout  VDD VSS rng rngb ibs D1 odl odh IOUT sh ibr go churm_out
 
 * estimated wire loads
 cw1 D1 VSS 40f

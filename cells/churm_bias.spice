@@ -1,5 +1,5 @@
 * churm_bias
-.subckt churm_bias VDD VSS RANGE RANGEB IBS IBD IBV1 IBV2 IBR
+.subckt churm_bias VDD VSS RANGE RANGEB IBS IBD IBV1 IBV2 IBR GO
 
 * beta multiplier core
 * NMOS unit 10u/4u, weak inversion at 100 nA, about 1 mV sigma offset against the 59 mV across the resistor
@@ -90,9 +90,16 @@ xsusv supv pgate VDD VDD sg13_hv_pmos w=1u l=40u ng=1 as=0.3p ad=0.3p ps=2.6u pd
 xsclv slowv slowv clv VSS sg13_hv_nmos w=1u l=27u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xscsv clv RANGE rep VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsdv slowv RANGEB rampv VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xslv rampv ngate VSS VSS sg13_hv_nmos w=1u l=5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xslv rampv ngate VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xcsv slowv VSS cap_cmim w=8u l=8u
 xlfv VDD vlref slowv VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* end of the VAR drive fade
+* GO rises once slowv has fallen to where a replica of the IBV switch on a
+* replica of the IBV diode passes 12 nA, and starts the SH ramp of churm_out.
+xgp GO pgate VDD VDD sg13_hv_pmos w=1u l=40u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xgs GO slowv gd VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ IBV switch replica
+xgd gd gd VSS VSS sg13_hv_nmos w=40u l=4u ng=1 as=12p ad=12p ps=80.6u pd=80.6u $ IBV diode replica at its low-range density
 
 * low-range rest of slow
 * The follower xlf holds slow a few n UT below the point where the switches

@@ -1,5 +1,5 @@
 * churm_out
-.subckt churm_out VDD VSS RANGE RANGEB IBS D1 ODL ODH IOUT SH IBR
+.subckt churm_out VDD VSS RANGE RANGEB IBS D1 ODL ODH IOUT SH IBR GO
 
 * output cascodes, matched to the loop cascodes in churm_core
 xmc3l IOUT D1 ODL VSS sg13_hv_nmos w=40u l=1u ng=2 as=6p ad=6p ps=42u pd=42u
@@ -38,7 +38,8 @@ xyc2 yc yc VSS VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * ramp, charged in the low range and discharged in the high range
 xmr ramp ramp VSS VSS sg13_hv_nmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmiu nu IBR VDD VDD sg13_hv_pmos w=8u l=10u ng=4 as=2.4p ad=2.4p ps=17.2u pd=17.2u
-xsu ramp RANGE nu VDD sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xsu ng RANGE nu VDD sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xsg ramp GO ng VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsd ramp RANGE nd VSS sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmid nd nb VSS VSS sg13_hv_nmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xcr ramp VSS cap_cmim w=14u l=14u
@@ -50,6 +51,6 @@ xcr ramp VSS cap_cmim w=14u l=14u
 * fall to tens of microseconds.
 xkq vk IBR VDD VDD sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xkb vk vk ka VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ xkf at its current density
-xka ka ka VSS VSS sg13_hv_nmos w=88u l=1u ng=4 as=13.2p ad=13.2p ps=92u pd=92u $ xmf at 1/18 of its current density
+xka ka ka VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ xmf at 2.5 times its current density
 xkf VDD vk ramp VSS sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 .ends
