@@ -349,8 +349,11 @@ vd2 d2 d2s 0
 bd2 d2s 0 V = v(g) + {DRAIN_ABOVE_GATE}
 viout iout 0 {{vdd - 0.9}}
 * followers and VARs off, every gate on the swept source
+* reference sink of churm_bias for the SH ramp, GO as at rest in each range
+iibr ibr 0 1.25n
+vgo go 0 {{(1-rng)*vdd}}
 xcore vdd 0 d1 d2 0 0 g g g mid1 mid2 0 0 d1 d1 odl odh sh churm_core
-xout vdd 0 rng rngb ibs d1 odl odh iout sh churm_out
+xout vdd 0 rng rngb ibs d1 odl odh iout sh ibr go churm_out
 .control
 set wr_singlescale
 set wr_vecnames
@@ -414,7 +417,9 @@ xls2 vdd vddd 0 code2 c2 c2b vdd 0 churm_ls
 xls1 vdd vddd 0 code1 c1 c1b vdd 0 churm_ls
 xls0 vdd vddd 0 code0 c0 c0b vdd 0 churm_ls
 xlsr vdd vddd 0 range rng rngb vdd 0 churm_ls
-xbias vdd 0 rng rngb ibs ibd ibv1 ibv2 churm_bias
+xbias vdd 0 rng rngb ibs ibd ibv1 ibv2 ibr go churm_bias
+* SH ramp bias diode of churm_out on the reference output
+xibr ibr ibr vdd vdd sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * sink diode unit of churm_sink on the follower bias output
 xibs ibs ibs 0 0 sg13_hv_nmos w=8u l=4u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xdac vdd 0 ibd c3 c2 c1 c0 c3b c2b c1b c0b ictrl1 ictrl2 churm_dac
