@@ -52,9 +52,10 @@ xmo_ibv1 IBV1 pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u
 xmo_ibv2 IBV2 pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * high range adders
-* Nine more mirror units per output, switched by a transmission gate in the drain.
-* The gate is placed in the drain because a drop in the source would shift VSG and the range ratio.
-* Switches are 2u/0.6u, a few mV drop at 0.9 uA, not minimum length to keep leakage low when hot.
+* Nine more mirror units per output, each passed by an NMOS switch in the drain
+* whose gate ramps (slow or slowv). A switch in the source would shift VSG and
+* the range ratio. The IBV switches are long, so their adders leave ahead of
+* IBD and IBS on a falling gate.
 xmh_ibs hi_ibs pgate VDD VDD sg13_hv_pmos w=18u l=10u ng=18 as=5.4p ad=5.4p ps=46.8u pd=46.8u
 xsn_ibs IBS slow hi_ibs VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
@@ -67,49 +68,52 @@ xsn_ibv1 IBV1 slowv hi_ibv1 VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2
 xmh_ibv2 hi_ibv2 pgate VDD VDD sg13_hv_pmos w=9u l=10u ng=9 as=2.7p ad=2.7p ps=23.4u pd=23.4u
 xsn_ibv2 IBV2 slowv hi_ibv2 VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* adder switch gate
-* Every adder, the follower sinks' included, passes through an NMOS switch
-* whose gate is the ramp node slow, so the sink and control currents rise and
-* fall together. Entering the high range, slow rises at about 50 mV/us from
-* its low-range rest to the clamp xscl, and the adders come in over about
-* 10 us. Leaving it, slow falls at about 6 mV/us, and the adders stay whole
-* for the first few microseconds while the high segments leave, then fade.
+* sink and DAC adder gate
+* slow rises at about 50 mV/us from its low-range rest to the clamp xscl
+* when RANGE rises, so the sinks and the DAC current come in over about
+* 10 us together with the VAR drive. When RANGE falls, slow falls at a few
+* mV/us, and IBS and IBD fade over some 40 us after the VAR drive has left.
 xsu slow RANGEB sup VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsus sup pgate VDD VDD sg13_hv_pmos w=1u l=40u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xscl slow slow cl VSS sg13_hv_nmos w=1u l=27u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * Open the clamp as RANGE falls, or it would drain the gate within 1 us.
 xscs cl RANGE rep VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xrp rep rep VSS VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sink diode replica at its high-range density
+xrp rep rep VSS VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sink diode at its high-range density
 xsd slow RANGEB ramp VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsl ramp ngate VSS VSS sg13_hv_nmos w=1u l=50u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xcs2 slow VSS cap_cmim w=8u l=8u
 
-* VAR drive adder switch gate
+* VAR drive adder gate
+* slowv falls about six times faster than slow, so the VAR drive leaves
+* within about 10 us while the DAC current still keeps the potentiometer
+* strong. Faded with the DAC current, the VAR drive moved the tap by 5 % at
+* code 8 (charge of the MID followers into GX). Faded within 1 us, or
+* together with a fast DAC fade, it turned both VARs off.
 xsuv slowv RANGEB supv VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsusv supv pgate VDD VDD sg13_hv_pmos w=1u l=40u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsclv slowv slowv clv VSS sg13_hv_nmos w=1u l=27u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xscsv clv RANGE rep VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsdv slowv RANGEB rampv VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xslv rampv ngate VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xslv rampv ngate VSS VSS sg13_hv_nmos w=1u l=6u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xcsv slowv VSS cap_cmim w=8u l=8u
-xlfv VDD vlref slowv VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * end of the VAR drive fade
-* GO rises once slowv has fallen to where a replica of the IBV switch on a
-* replica of the IBV diode passes 12 nA, and starts the SH ramp of churm_out.
+* GO rises once a replica of the IBV switch on a replica of the IBV diode
+* passes less than 12 nA, and starts the SH ramp of churm_out.
 xgp GO pgate VDD VDD sg13_hv_pmos w=1u l=40u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xgs GO slowv gd VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ IBV switch replica
-xgd gd gd VSS VSS sg13_hv_nmos w=40u l=4u ng=1 as=12p ad=12p ps=80.6u pd=80.6u $ IBV diode replica at its low-range density
+xgs GO slowv gd VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ IBV switch
+xgd gd gd VSS VSS sg13_hv_nmos w=40u l=4u ng=1 as=12p ad=12p ps=80.6u pd=80.6u $ IBV diode at its low-range density
 
-* low-range rest of slow
-* The follower xlf holds slow a few n UT below the point where the switches
-* start to pass, so entering the high range starts with no dead time.
+* low-range rest of both gates
+* The followers xlf and xlfv hold each gate a few n UT below the point where
+* its switches start to pass, so entering the high range has no dead time.
 xlq vlref pgate VDD VDD sg13_hv_pmos w=1u l=40u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xlr vlref vlref lr1 VSS sg13_hv_nmos w=5u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xlc lr1 lr1 lr2 VSS sg13_hv_nmos w=80u l=0.6u ng=4 as=12p ad=12p ps=86u pd=86u
 xlp lr2 lr2 VSS VSS sg13_hv_nmos w=20u l=4u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
 xlf VDD vlref slow VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xlfv VDD vlref slowv VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* reference current for the SH ramp of churm_out, 1/80 of xmn1
+* SH ramp reference, 1/80 of xmn1
 xmo_ibr IBR ngate VSS VSS sg13_hv_nmos w=1u l=32u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends churm_bias

@@ -12,16 +12,14 @@ xmc3h IOUT D1 ODH VSS sg13_hv_nmos w=24u l=1u ng=4 as=3.6p ad=3.6p ps=30u pd=30u
 * high segment source
 * The high cascodes stay on in both ranges, and the flipped follower xmf, xms
 * holds SH at ramp less one VGS of xmf. In the low range the ramp rests on
-* the clamp xmr, whose current density is far above that of xmf, so SH sits
-* near n UT ln(density ratio) (0.11 V at tt) and the high segments carry a
-* fixed share of each diode. Entering the high range the ramp falls at 1/32
-* of the sink unit into about 1 pF and SH follows to VSS, which scales the
-* three high segments alike. In the high range the ramp rests where the
-* replica diode xmk carries the trickle of xmik, about 40 mV below the
-* follower's threshold, so SH starts to rise soon after RANGE falls. The
-* ramp used to fall to 80 mV there and left SH at VSS for over 100 us.
+* the clamp xmr, so SH sits near 0.1 V and the high segments carry a small
+* share of each diode. Entering the high range the ramp falls over about
+* 10 us and SH follows down, which scales the three high segments alike.
+* Leaving it, the ramp waits for GO, the end of the VAR drive fade, and then
+* rises over about 8 us. Every bias here comes from IBR, because one from IBS
+* stepped with RANGE and made SH jump 10 us after the change.
 
-* bias from the reference, the same in both ranges
+* bias
 xpbp IBR IBR VDD VDD sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xnbp nb IBR VDD VDD sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xnbn nb nb VSS VSS sg13_hv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -31,7 +29,7 @@ xmib y IBR VDD VDD sg13_hv_pmos w=8u l=10u ng=4 as=2.4p ad=2.4p ps=17.2u pd=17.2
 xmf y ramp SH VSS sg13_hv_nmos w=20u l=1u ng=2 as=3p ad=3p ps=22u pd=22u
 xms SH y VSS VSS sg13_hv_nmos w=200u l=0.5u ng=20 as=30p ad=30p ps=220u pd=220u
 
-* ramp, charged in the low range and discharged in the high range
+* ramp
 xmr ramp ramp VSS VSS sg13_hv_nmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmiu nu IBR VDD VDD sg13_hv_pmos w=8u l=10u ng=4 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 xsu ng RANGE nu VDD sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -41,10 +39,13 @@ xmid nd nb VSS VSS sg13_hv_nmos w=4u l=16u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xcr ramp VSS cap_cmim w=14u l=14u
 
 * high-range rest of the ramp
-* The follower xkf holds the ramp about 1.5 n UT below the point where xmf
-* conducts its bias, so SH sits at VSS and starts to rise soon after RANGE
-* falls. A clamp diode in the discharge path slowed the last 0.1 V of the
-* fall to tens of microseconds.
+* The follower xkf holds the ramp a little above the point where xmf
+* conducts its bias, so SH is regulated 6 to 30 mV above VSS instead of
+* sitting at VSS with y at VDD. From there SH follows the ramp at once when
+* RANGE falls. Parked at VSS, it waited until y came down from VDD and then
+* jumped by 0.1 V within 2 us, which dipped the output to 0.46 (fast_hot).
+* A clamp diode in the discharge path slowed the last 0.1 V of the fall to
+* tens of microseconds.
 xkq vk IBR VDD VDD sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xkb vk vk ka VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ xkf at its current density
 xka ka ka VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ xmf at 2.5 times its current density

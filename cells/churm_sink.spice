@@ -36,9 +36,9 @@ xmh2 b2 hold t2 VSS sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * the plate, where a fast one would kick D down by about 20 mV.
 xpc close RANGEB VDD VDD sg13_hv_pmos w=8u l=0.4u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xnc close RANGEB nl VSS sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* Five times IBS, because IBS is already at its low-range value when close
-* falls. At half of IBS the switches stayed on for about 12 us, and the loops
-* faded the high segments out against the whole 20 pF.
+* An eighth of IBS, which is still at its high-range value when close falls,
+* so the switches open over a few microseconds. Opened within 0.5 us they
+* kicked D1 down by 8 mV and the output to 0.84 of its settled value.
 xnl nl IBS VSS VSS sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * hold switch drive, break-before-make
