@@ -185,14 +185,14 @@ def block(frame, x0, y0, x1, y1, vss_y):
         frame.via1(x, vss_y)
 
 
-def segment(frame, array, extra, buses, drops, avoid=()):
+def segment(frame, array, extra, buses, drops, avoid=(), source="VSS"):
     """A common-centroid array of one segment and the devices at its right end."""
     gates = {"M1": "G1", "M2": "G2", "M3": "GX"}
     vss_y = array.height - 0.8
     x = 0.0
     for role in SEGMENT:
         drain = buses["drains"].get(role)
-        unit(frame, array, x, 0.0, gates.get(role), drain, "VSS", buses, vss_y, drops, avoid)
+        unit(frame, array, x, 0.0, gates.get(role), drain, source, buses, vss_y, drops, avoid)
         x += array.width + GAP
     width = x - GAP
     for device, dx, y, gate, drain, source in extra:
@@ -216,7 +216,8 @@ def build():
     array_x = channel_start + 2.6
 
     # floor plan in y: high segment, gate channel, low segment mirrored
-    high_y = 3.6 + 5 * BUS_PITCH + 1.0
+    high_y = 3.6 + 6 * BUS_PITCH + 1.0
+    source_bus = -3.6 - 5 * BUS_PITCH
     channel = {name: high_y + high.height + 3.4 + k * BUS_PITCH for k, name in enumerate(["VDD", "G1", "GX", "G2"])}
     low_y = channel["G2"] + 3.4 + low.height
 
@@ -239,6 +240,7 @@ def build():
     buses = {name: y - high_y for name, y in channel.items()}
     buses.update({name + ("h" if name in ("s1", "s2") else "H" if name == "OD" else ""): y for name, y in below.items()})
     buses["drains"] = {"M1": "s1h", "M2": "s2h", "M3": "ODH"}
+    buses["SH"] = source_bus
 
     # move the followers along until their drops into the channel clear those of the low segment
     taken = [x for name in channel for x in low_drops.get(name, [])]
@@ -251,7 +253,7 @@ def build():
             (m5, follower_x + GAP + m4.width, high.height - m5.height, "F2", "VDD", "G2"),
         ]
         trial = {}
-        segment(Sketch(pya.Trans()), high, extra, buses, trial, taken)
+        segment(Sketch(pya.Trans()), high, extra, buses, trial, taken, "SH")
         ours = [x for name in channel for x in trial.get(name, [])]
         if min(abs(a - b) for a in ours for b in taken) >= 1.0:
             break
@@ -259,7 +261,7 @@ def build():
         raise RuntimeError("no place for the followers clears the channel drops")
     high_frame = Frame(pya.Trans(nm(array_x), nm(high_y)))
     high_drops = {}
-    high_width = segment(high_frame, high, extra, buses, high_drops, taken)
+    high_width = segment(high_frame, high, extra, buses, high_drops, taken, "SH")
     print(f"high segment drawn, {high_width:.1f} um wide")
     start = len(SEGMENT) * (high.width + GAP)
     join_gates(high_frame, switch, start + GAP, start + 2 * GAP + switch.width, "VCASH")
@@ -276,6 +278,11 @@ def build():
             frame.bus(y, min(xs) - 0.6, line_x[name] - array_x + 0.3 if name in line_x else max(xs) + 0.6)
             if name == "OD":
                 frame.label("m2", net, min(xs), y)
+
+    # common source of the high segment, below its drain buses
+    xs = high_drops["SH"]
+    high_frame.bus(source_bus, min(xs) - 0.6, max(xs) + 0.6)
+    high_frame.label("m2", "SH", min(xs), source_bus)
     top_frame = Frame(pya.Trans())
     for name, x in line_x.items():
         bottom, upper = high_y + below[name], low_y - below[name]
