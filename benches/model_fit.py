@@ -413,13 +413,14 @@ vrngb rngb 0 {(1-rng)*vdd}
 vibd ibd 0 1.0
 vibv1 ibv1 0 1.0
 vibv2 ibv2 0 1.0
-xbias vdd 0 rng rngb ibs ibd ibv1 ibv2 churm_bias
+vibr ibr 0 1.0
+xbias vdd 0 rng rngb ibs ibd ibv1 ibv2 ibr go churm_bias
 xsink vdd 0 ibs rng rngb g1 g2 d1 d2 churm_sink
 * VARs and high cascodes off, drains and follower gates on the swept source
 vd d 0 0
 vd1 d d1 0
 vd2 d d2 0
-xcore vdd 0 d1 d2 d1 d2 g1 g2 gx mid1 mid2 0 0 d1 0 odl odh churm_core
+xcore vdd 0 d1 d2 d1 d2 g1 g2 gx mid1 mid2 0 0 d1 0 odl odh 0 churm_core
 .control
 set wr_singlescale
 set wr_vecnames
