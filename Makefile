@@ -1,6 +1,6 @@
 # Churm
 
-BENCHES := flat span mismatch bw idd function loop startup
+BENCHES := flat span mismatch bw idd function range loop startup
 CONFIG := signoff/churm.toml
 COSIM := build/cosim/churm_ctrl.vvp
 JOBS ?= 4
