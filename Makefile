@@ -35,7 +35,7 @@ $(COSIM): benches/churm_ctrl_cosim.sv rtl/churm_ctrl.sv
 # every bench on the schematic at every corner, for the datasheet's schematic column
 # A missed row also makes signoff sim exit non-zero, so the loop goes on and
 # make datasheet fails on a bench that left no values.
-schematic: cosim
+schematic: layout cosim
 	for bench in $(BENCHES) model; do \
 	  signoff sim $(CONFIG) $$bench --schematic -j $(JOBS) --out build/datasheet/schematic/$$bench \
 	    || echo "signoff sim $$bench exited with an error or a missed row"; \

@@ -31,8 +31,11 @@ by symmetry, whatever the inversion level of the VARs.
 
 M1, M2 and M3 each have a low-range segment and a high-range segment with the
 same 4:1:4 ratio. A core sized for 50 uA would leak more than 10 nA at 125 C,
-so the high segments join only in the high range, through their cascodes. The
-control currents and the follower sinks scale by 10 with RANGE.
+so the high segments join only in the high range. Their common source SH sits
+about 0.1 V above VSS in the low range and at VSS in the high range, which in
+weak inversion scales all three high segments by one factor, so the gain holds
+while they come in or leave. The control currents and the follower sinks
+scale by 10 with RANGE.
 
 Pins
 ----
@@ -152,16 +155,19 @@ ranges. The two ranges follow slightly different gain laws above code 8
 high range's control current. Write the range first and then the code, or
 both in one write.
 
-A range change disturbs the output for a few microseconds, and the low range
-keeps drawing the high range's control current for up to 8 ms after a change
-from the high to the low range (see Range change below). Change the range
-while the consumer of IOUT can tolerate that.
+After a range change the output stays between 0.5 and 1.5 times its settled
+value (range bench at codes 0, 8 and 15, extracted core), and the low range
+is back at its own supply current within 100 us of leaving the high range.
+At code 15 the output is still 4.6 to 6% off 20 us after leaving
+the high range (see Range change below). Change the range while the consumer
+of IOUT can tolerate that.
 
 Characteristics
 ---------------
 
-Each row of the specification is given in three views, all with the cells
-and benches of commit 24cb152.
+Each row of the specification, and each row of the project's own in
+``signoff/churm.toml``, is given in three views, all with the cells and
+benches of commit 41ed881.
 
 - Schematic: ``make schematic``, which runs every bench with ``signoff sim
   --schematic`` on the schematics of all cells (junction areas and estimated
@@ -187,7 +193,7 @@ Gain
 
 The curves below are the model's gain at tt at five codes, each range over
 its own span, with the transistor points of the model bench (whole circuit,
-extracted core, tt) at codes 0, 8 and 15 beside them.
+extracted core, tt) at the same codes 0, 4, 8, 12 and 15 beside them.
 
 .. image:: datasheet_gain_current.png
 
@@ -199,8 +205,8 @@ the span bench at the three corners.
 Supply current
 --------------
 
-The current that Churm draws from VDD beyond its input current is 3.58 uA in
-the low range at 10 nA and 35.7 uA in the high range at 1 uA (tt, rows
+The current that Churm draws from VDD beyond its input current is 3.63 uA in
+the low range at 10 nA and 35.8 uA in the high range at 1 uA (tt, rows
 idd_low and idd_high of the CI run, extracted core). The specification sets it at the typical corner.
 At the crossings of the corners (Crossings, made by ``make crossings``) the
 low-range figure rises to 4.87 uA at ff, 2.7 V, 125 C.
@@ -211,8 +217,8 @@ Bandwidth
 The small-signal bandwidth from IIN to IOUT at code 8 is set by the diode
 loops. It is lowest at the bottom of each range, where the input current alone
 charges the drain capacitance of each loop: 10 nA in the low range and 10 uA
-in the high range are the specified points, where the CI run gives 7.25 kHz
-(fast_hot) and 782 kHz (slow_cold) at worst. The curves are from the bw bench
+in the high range are the specified points, where the CI run gives 5.96 kHz
+and 631 kHz at worst (both at fast_hot). The curves are from the bw bench
 of that run, extracted core.
 
 .. image:: datasheet_bandwidth.png
@@ -231,37 +237,45 @@ zero means that IOUT had settled before the last supply reached 90%.
 .. include:: datasheet_transients.rst
    :start-after: .. start-up
 
-The plot shows three cases at tt. The spikes at the start of each ramp are
-displacement currents of the supply edge and are clipped. In the brown-out
-cases the output peaks at up to about four times its final value while VDD
-recovers, because the input pin follows VDD and its capacitance recharges
-through the input diode. No row of the specification judges that peak.
+The plot shows the three power-up cases and three brown-out cases at tt
+(startup bench of the CI run, extracted core), each over its whole
+excursion, with its peak after the last supply reached 90% in the legend.
+The spikes at the start of each ramp are displacement currents of the supply
+edge. In the brown-out cases the output peaks at up to about four times its
+final value while VDD recovers, because the input pin follows VDD and its
+capacitance recharges through the input diode. No row of the specification
+judges that peak.
 
 .. image:: datasheet_startup.png
 
 Range change
 ------------
 
-The function sequence changes RANGE through the register at 1 uA and code 8,
-from low to high at 450 us and back at 1050 us. The table gives the current
-into the next stage over its settled value after each change, and its error
-20 us later. The specification asks for at least 0.5 and at most 2%.
+The range bench changes RANGE from low to high at 20 us and back at 100 us,
+at codes 0, 8 and 15 and at 0.5, 1 and 2 uA, and reads the current into the
+next stage's PMOS diode. The table gives, for each corner and code, the
+lowest and highest current over its settled value after each change and its
+error 20 us later, the worst of the three input currents, and the time until
+the supply current is back within 5% of its low-range value (range bench of
+the CI run, extracted core). The project's own rows hold the peak at 1.5 at
+most, the dip at 0.5 at least, the error at 2% at most and the supply return
+at 100 us at most.
 
 .. include:: datasheet_transients.rst
    :end-before: .. start-up
 
 .. image:: datasheet_range_change.png
 
-Going from the low to the high range, the range switches close at once, and
-the gate of the high segments' cascodes joins D1 0.3 to 0.5 us later, when the
-followers have moved G1 and G2 most of the way. The high segments then take
-their share in a spike that lasts less than half a microsecond and reaches
-the peak in the table, so a consumer that must not see it should change the
-range while it is idle. Going from the high to the low range, the range
-switches open within about 0.3 us, the high segments fade out over about
-5 us, and the DAC and VAR drive currents fade to their low-range value over
-3 to 8 ms, so that the potentiometer keeps its tap. During that fade the low
-range draws the high range's control current.
+Going from the low to the high range, the range plates, held at D1 and D2,
+are switched in, and the common source SH of the high segments falls from
+about 0.1 V to VSS over about 10 us while the sink, DAC and VAR drive
+currents rise to their high-range values. Because SH scales M1H, M2H and M3H
+alike, the gain holds while they come in. Going from the high to the low
+range, the VAR drive currents fade within about 10 us, the range switches
+open over a few microseconds, SH rises once the VAR drive has gone, and the
+DAC and sink currents follow over some 40 us. At code 15 the tap follows the
+DAC current itself, and the output is still 4.6 to 6% off its settled value
+20 us after that change; this is listed as open.
 
 Real-number model
 -----------------
@@ -292,18 +306,22 @@ Open items
 ----------
 
 Every row of the specification is met in the CI run. ``signoff/pending``,
-which CI prints, keeps three items of the project's own:
+which CI prints, keeps these items of the project's own:
 
+- The exit from the high range at code 15 is 4.6 to 6.0% off its settled
+  value 20 us after the change (row range_change_errors, limit 2%).
 - The kit's Magic extraction rules count poly capacitance over transistor
   gates as well (about 180 fF more on G1 and GX), so the extracted core is
   pessimistic for bw_high and loop_stability. Both still hold.
-- The kit's KLayout rules for wide-metal spacing check separation with
-  shielding on, and missed a gap between two wide TopMetal2 lines in a test
-  case of the project's own. ``make rules`` measures them without shielding.
+- The kit's KLayout rule for wide TopMetal2 spacing (TM2.bR) flags a 10 um
+  line 4 um from a 3 um line but not two 10 um lines 4 um apart over 100 um
+  (``make kit-wide-metal``). ``make rules`` measures the rule itself.
 - Slow transistors with fast passives cannot be set from the signed-off
-  corners. That start-up case is met in the Crossings table (101.4 us, gain
-  2.013) but is not repeated in CI.
+  corners. That start-up case is met in the Crossings table but is not
+  repeated in CI.
+- Not built yet: the power-down mode, the margins of the mismatch row on 200
+  samples and of the sleep current at every corner, the drawing of every
+  cell but the core, and the hard macro.
 
-The supply current is specified at tt only. At three crossings of the corners
-the low-range figure reads above the typical limit, up to 4.87 uA at ff, 2.7 V
-and 125 C (Crossings).
+The supply current is specified at tt only. At crossings of the corners the
+low-range figure reads above the typical limit (Crossings).

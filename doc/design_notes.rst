@@ -552,6 +552,15 @@ the pull-down is limited to a sixteenth of the sink unit current. M3H's
 drain now stays at 174 mV or more at fast_hot, and the high range holds within
 2.1% at every code there.
 
+With the high segments joined by their common source SH (section Range
+changes at every code), the high cascodes sit at D1 in both ranges, and in
+the low range SH about 0.1 V above VSS keeps the high segment's leak from
+IOUT down as well. The range switch, the follower and the pass gate of
+``xmc3x`` were then dropped, and ``xmc3x`` sits beside ``xmc3h`` on D1. In
+the CI run with that change the lowest M3 drain reads 167 mV (fast_hot), and
+the largest deviation over the five codes is 5.27% in the low range (fast_hot,
+at code 8, the locked flat_low case) and 2.90% in the high range (slow_cold).
+
 Model read high at code 15
 --------------------------
 
@@ -570,3 +579,120 @@ halves set by the replica diode, where one power law had left tap errors of
 With the model's solver loops, Verilator took about 95 s to build the model
 bench and the logic bench, because it unrolls loops of fixed count. The benches
 build with ``--unroll-count 4``, which gives the same outputs in 8 s.
+
+Range changes at every code
+---------------------------
+
+The range bench (``benches/range.sp``) changes RANGE at codes 0, 8 and 15 and
+at 0.5, 1 and 2 uA, and reads the next stage's diode current through a 0 V
+probe apart from its 2 pF. With the high segments joined by their common
+cascode gate VCASH, entering the high range drove the next stage to 23 times
+its settled current at tt for about 0.5 us, because M3H joined while GX still
+sat at its low-range level. A ramp of VCASH does not cure it: cascodes that
+limit pass nearly equal currents, so M3H's share falls towards 1 at code 15
+and towards 4 at code 0. The high segments are now joined by their common
+source SH (``churm_core``), with their cascodes on in both ranges. In weak
+inversion a step of SH scales the currents of M1H, M2H and M3H by the same
+factor, so the tap, and with it the gain, holds while the high segments come
+in or leave. ``churm_out`` drives SH from a ramp through a flipped follower.
+Three attempts are recorded here. The figures are from the range bench on the
+schematic at tt unless named.
+
+The first attempt (commit 9fefb3a) rested SH about 0.2 V above VSS in the
+low range and ramped it down as RANGE rose and up as it fell, with the DAC
+and VAR drive currents still fading over milliseconds as before. The peaks
+fell to 2.3 or less, but the output dipped to 0.33 to 0.47 of its settled
+value on entry, and was 25 to 49% off 20 us after leaving the high range,
+because the high segments had left while the control currents were still at
+their high-range level. The low range drew the high range's supply current
+for milliseconds.
+
+The second attempt (commit 7791e59) rested the ramp a little below the
+follower's threshold, so that SH left VSS at once, and faded the DAC and VAR
+drive adders from a clamped gate over tens of microseconds. The supply was
+back within 32 us, but leaving the high range the output was still 7 to 17%
+off 20 us later, the dips lay between 0.39 and 0.52, and entry peaked at up to
+3.3. Probes showed that the VAR gates VR1 and VR2 fell by about 60 mV together
+while their drive faded, and pulled charge out of GX through the VAR gate
+capacitance while the low-range potentiometer was weak. A follow-up on a
+branch (commit 33303be, not merged) slowed the follower's sink gate with 1 pF,
+which raised the exit dip to 0.61 at tt, but no fade rate of the shared gate
+met both the tap error after 20 us and the supply return.
+
+The third attempt, which the design carries, gives the VAR drive adders a
+gate of their own (``slowv`` in ``churm_bias``) that falls about six times
+faster than the gate of the DAC and sink adders, so the VAR drive leaves
+within about 10 us while the DAC current still keeps the potentiometer
+strong. Each failure on the way, with its fix:
+
+- Biased from IBS, the SH ramp's currents stepped with RANGE and SH jumped
+  10 us after the change. Every bias of the SH drive now comes from IBR, a
+  fixed 1/80 of the reference.
+- A clamp diode in the discharge path slowed the last 0.1 V of the ramp to
+  tens of microseconds; it was removed.
+- Parked at VSS in the high range, SH waited until the follower's gate came
+  down from VDD and then jumped by 0.1 V within 2 us, which dipped the output
+  to 0.46 at fast_hot. The follower ``xkf`` now holds the ramp so that SH is
+  regulated 6 to 30 mV above VSS, and SH follows the ramp at once.
+- Faded with the DAC current, the VAR drive moved the tap by 4.9% at code 8.
+  Faded within 1 us, or together with a fast DAC fade, it turned both VARs
+  off. Hence the own gate ``slowv`` at a rate between.
+- Opened within 0.5 us, the range switches kicked D1 down by 8 mV and the
+  output to 0.84; their pull-down ``xnl`` in ``churm_sink`` is now an eighth
+  of IBS, which is still at its high-range value when they open.
+- The SH ramp started at a fixed delay after RANGE fell drifted against the
+  VAR fade from corner to corner. It now starts on GO, from a replica of an
+  IBV switch on a replica of the IBV diode, once the VAR drive has left.
+- The added bias and gate circuits raised idd_low by about 38 nA at tt; the
+  row still holds (figure below).
+
+With this cut every change at codes 0, 8 and 15 stays within the peak bound
+and the dip floor at every corner, and the low range is back at its own
+supply current within 100 us. The figures below are from the range bench in
+``signoff run signoff/churm.toml`` with the cells of commit 41ed881
+(extracted core), the worst over codes 0, 8 and 15, 0.5, 1 and 2 uA and both
+directions; the error 20 us later leaves out the exit at code 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - highest
+     - lowest
+     - error 20 us later
+     - supply back
+     - exit at code 15, error 20 us later
+   * - tt
+     - 1.312
+     - 0.657
+     - 1.09%
+     - 62.4 us
+     - 5.47 to 5.95%
+   * - slow_cold
+     - 1.215
+     - 0.658
+     - 1.99%
+     - 85.7 us
+     - 5.12 to 5.31%
+   * - fast_hot
+     - 1.435
+     - 0.677
+     - 1.60%
+     - 61.0 us
+     - 4.59 to 5.37%
+
+The entry at slow_cold, code 0 and 0.5 uA is 1.99% off 20 us later, just
+inside the 2% bound. One case is still missed: leaving the high
+range at code 15 the next stage is 4.6 to 6.0% off its settled value 20 us
+after the change (limit 2%) at 0.5, 1 and 2 uA, at every corner. At 1 uA it is
+within 1% 15 to 20 us after the change at tt and fast_hot, and then falls
+again, to 5.8% below at 30 us (tt), while the DAC and sink currents fade; it
+reads within 0.5% of its settled value 75 us after the change (tt, fast_hot)
+and 100 us after it (slow_cold). At code 15 the DAC puts 15 of its 16 units
+into one VAR, so the tap (a = 0.93 in the high range, 0.95 in the low) follows
+the DAC current itself, and the VAR that carries one unit has a gate that
+lags its current. A fade slow enough for that tap misses the supply return,
+and a faster one turns the VAR drive off. The case stays in the range bench
+and its row in the pending list, with its best figure. A repair would scale
+the VARs by switched segments, so that the range change does not move the
+control currents at all.

@@ -156,11 +156,123 @@ loads) unless the entry names a
      - ``flat``: drain gap -14.3 mV at 1 uA (high range) and -9.4 mV at 10 nA
        (low range), worst corners. ``flat_high``: 0.89% at fast_hot.
 
+Review of the specification as built
+------------------------------------
+
+With every locked row signed off, the netlists, the datasheet's waveforms and
+the layout were read again, the function, mismatch and model benches were run
+again, and a set of cases ran at eight corners. Its findings are R15 to R26.
+R15, R16, R18, R20, R21 and R24 are repaired below. Results are from
+``signoff run signoff/churm.toml`` with the cells and benches of commit
+41ed881 (churm_core from its extracted layout, the other cells from their
+schematic) unless the entry names another run, and give the worst of the
+three corners. R17, R19, R22, R23, R25 and R26 belong to the power-down mode
+and to the margins of mismatch and sleep current. They are not built yet, and
+the pending list holds them (``powerdown``, ``margin_mismatch_200``,
+``margin_idd_low_corners``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 24 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R15
+     - The gain is flat only at code 8. In the high range at code 15 the
+       gain at 50 uA is 11.4% (ff, 3.6 V, 125 C) and 11.7% (ff, 2.7 V,
+       125 C) below its 10 uA value, 4.6 to 4.8% at code 12. M3H carries 3.6
+       times M1H's current through a copy of the loop cascode on the same
+       gate, so its drain falls to about 86 mV.
+     - serious
+     - ``churm_out`` adds 18/0.5 of output cascode beside M3H's, on the same
+       gate D1, so that together they have 2.5 times the loop cascode's
+       squares (design notes, section Gain fell at code 15 in the high
+       range). The flat bench sweeps codes 0, 4, 8, 12 and 15 in both
+       ranges.
+     - ``flat_low_codes``: 5.27% (fast_hot, code 8, the locked flat_low
+       case). ``flat_high_codes``: 2.90% (slow_cold). ``m3_drain``: 167 mV
+       (fast_hot, limit 4 UT at 125 C, 137 mV). The widest drain gap of M3H
+       over M1H is 72 to 101 mV at code 0 and -14 to -22 mV at code 15
+       (high range), and of M3L over M1L 5 to 13 mV at code 0 and -29 to
+       -38 mV at code 15 (low range), over the three corners.
+   * - R16
+     - Each change from the low to the high range drives the next stage to
+       23 times its settled current at tt (32 at ss, 2.7 V, -40 C, 15 at ff,
+       3.6 V, 125 C) for about 0.5 us, because M3H joins while GX sits at
+       its low-range level. Leaving the high range at code 15 dips to 0.49
+       at ff, 3.6 V, 125 C. At ss, 2.7 V, -40 C and 500 nA the transient
+       stopped on a time step at pgate. The low range drew the high range's
+       control current for 3 to 8 ms.
+     - serious
+     - The high segments join and leave by their common source SH (R24).
+       The VAR drive leaves on its own faster ramp, the DAC and sink currents
+       after it, and SH rises once GO reports the VAR drive gone (design
+       notes, section Range changes at every code). The range bench changes
+       RANGE at codes 0, 8 and 15 and at 0.5, 1 and 2 uA, with tighter
+       current and charge tolerances.
+     - ``range_change_peak``: 1.43 (fast_hot; limit 1.5).
+       ``range_supply_return``: 85.7 us (slow_cold; limit 100 us).
+       ``range_change_errors``: 3 at every corner, all three the exit from
+       the high range at code 15, 4.6 to 6.0% off 20 us later (limit 2%);
+       listed in the pending list with three recorded attempts. No run
+       stopped on a time step. ``function_corners``: 0.
+   * - R18
+     - ``make sim`` failed on a fresh clone: every row read that there was
+       no file build/gds/churm_core.gds.
+     - moderate
+     - ``make sim``, ``make schematic``, ``make crossings`` and ``make
+       model-sweep`` depend on ``make layout``, and those that run the
+       function bench on ``make cosim``.
+     - ``make sim`` on a fresh clone of commit 41ed881 with an empty HOME
+       drew the core, compiled the register, ran the nine benches at tt and
+       printed every row. It exits non-zero while range_change_errors is
+       missed (pending list).
+   * - R20
+     - The start-up plot clipped at twice the settled output, and the
+       brown-out peak (3.9 times) was stated only in the design notes. The
+       pending row on the kit's wide-metal rules said its behaviour was not
+       confirmed on the kit's deck.
+     - minor
+     - The start-up plot shows the whole excursion, with each case's peak
+       in its legend. ``make kit-wide-metal`` runs the kit's deck (table
+       topmetal2, recommended rules on) on two cases of the project's own in
+       tests/cases.
+     - ``make kit-wide-metal``: a 10 um TopMetal2 line 4 um from a 3 um line
+       is flagged by TM2.bR; two 10 um lines 4 um apart over 100 um are not,
+       as recorded in the pending list. The datasheet plot comes from the
+       startup bench of the CI run.
+   * - R21
+     - The model read 3.7% high at code 15 at the top of the high range, and
+       its form was chosen against the tt whole-circuit points.
+     - minor
+     - The fit takes the follower's voltage from a sweep of its own, a
+       cascode-gate term for M2 and M3, and the VAR law from three
+       potentiometer levels, on scipy.optimize.least_squares (design notes,
+       section Model read high at code 15). The model bench compares codes
+       0, 4, 8, 12 and 15 at seven currents per range.
+     - ``model_codes``: 0.90% (tt, Icarus and Verilator; limit 2%).
+       ``model_agreement``: 0.48%.
+   * - R24
+     - A ramp of the common cascode gate VCASH dips or peaks at the end
+       codes, because cascodes that limit pass nearly equal currents
+       (quasi-static 0.38 of settled at code 15).
+     - serious
+     - The high cascodes stay on in both ranges, and the three high segments
+       share one source SH, which ``churm_out`` holds near 0.1 V in the low
+       range and brings to VSS in the high range. In weak inversion that
+       scales M1H, M2H and M3H by one factor.
+     - The range bench above, at codes 0, 8 and 15 (codes 4 and 12 are not
+       run): peak 1.43 or less, and no dip below 0.5 at any corner.
+
 Changes from the plan
 ---------------------
 
-Two changes were made while the first cut was built, and three more with the
-repairs above. None has been through an independent review.
+Two changes were made while the first cut was built, three more with the
+repairs of R1 to R14, and one with R24. None has been through an independent
+review.
 
 - ``churm_dup`` has one segment. Its cascodes take their gate from the input
   pin (a self-biased cascode, 16 times the squares of the mirror device), so
@@ -173,7 +285,9 @@ repairs above. None has been through an independent review.
   carry 2% of the current and their sources would sit above D1.
 - Every cascode of the core takes its gate from D1 (R14), so the bias
   diodes of VCASL and VCASH and the IBC output of ``churm_bias`` are gone.
-- The range change is sequenced: the plates are held, VCASH fades, and the
-  DAC and VAR drive currents leave the high range over milliseconds (R8).
+- The range change is sequenced: the plates are held, the high segments join
+  and leave by their common source SH, and the VAR drive, DAC and sink
+  currents leave the high range on ramps of their own (R8, R16, R24). VCASH
+  is gone: the high cascodes sit at D1 in both ranges.
 - Each VAR middle node has a hold switch to its G end while the VAR is off
   (R9).

@@ -35,14 +35,14 @@ sets a = 0.5 (gain 2) by symmetry.
 
 | cell | contents |
 |---|---|
-| churm_bias | weak-inversion beta multiplier with an rppd resistor, its start-up, and PMOS current outputs scaled by 10 in the high range |
+| churm_bias | weak-inversion beta multiplier with an rppd resistor, its start-up, PMOS current outputs scaled by 10 in the high range through adders that come in and leave on ramped switch gates, the fixed bias IBR of the SH drive, and GO, which marks the end of the VAR drive fade |
 | churm_dup | PMOS input diode and two copies with self-biased cascodes |
-| churm_core | M1, M2 and M3 in a low-range and a high-range segment, their loop cascodes (the high ones are the range switches), followers M4 and M5, and the VAR halves |
+| churm_core | M1, M2 and M3 in a low-range and a high-range segment, their loop cascodes, followers M4 and M5, and the VAR halves; the three high segments share one source node SH, which joins them and takes them out by one common factor |
 | churm_sink | follower sinks and the compensation at D1 and D2, 16 pF more each in the high range |
 | churm_varctl | gate drive of one VAR from its own middle node |
 | churm_dac | 4-bit binary split of 16 unit currents, ICTRL2 = code x Iu |
 | churm_ls | VDDD-to-VDD level shifter, idle state set by a strap while VDDD is absent |
-| churm_out | output cascodes and the low and high cascode biases |
+| churm_out | output cascodes (the high one widened by a switched part for code 15) and the SH drive: a ramp and a flipped follower that bring SH from about 0.1 V to VSS when RANGE rises and back once GO rises after RANGE falls |
 
 The top cell `churm` in `cells/churm.spice` only wires the leaves. Its ports,
 in order, are VDD VDDD VSS IIN IOUT CODE3 CODE2 CODE1 CODE0 RANGE.
@@ -62,41 +62,56 @@ While VDDD is absent the level shifters hold code 8 and the low range.
 ## Results
 
 Every figure below comes from `signoff run signoff/churm.toml`, the run that
-`make check` starts and CI repeats, on commit 24cb152. In that run churm_core
-is simulated from its extracted layout (capacitance only), and the other cells
-from their schematic with junction areas and estimated wire loads, so the view
-of each transistor figure is "extracted core". The worst value over the three
-corners is given (tt 3.3 V 27 C, slow_cold ss 2.7 V -40 C, fast_hot ff 3.6 V
-125 C). The datasheet (`doc/datasheet.rst`) gives every row in the schematic,
-extracted-core and model views.
+`make check` starts and CI repeats, with the cells and benches of commit
+41ed881. In that run churm_core is simulated from its extracted layout
+(capacitance only), and the other cells from their schematic with junction
+areas and estimated wire loads, so the view of each transistor figure is
+"extracted core". The worst value over the three corners is given (tt 3.3 V
+27 C, slow_cold ss 2.7 V -40 C, fast_hot ff 3.6 V 125 C). The datasheet
+(`doc/datasheet.rst`) gives every row in the schematic, extracted-core and
+model views.
 
 | row | limit | worst | corner | view |
 |---|---|---|---|---|
-| flat_low: gain deviation from its 100 nA value, 10 nA to 1 uA, code 8 | at most 6% | 4.24% | fast_hot | extracted core |
-| flat_high: gain deviation from its 10 uA value, 1 uA to 50 uA, code 8 | at most 6% | 1.51% | slow_cold | extracted core |
-| span_low_min / span_high_min: lowest gain over the codes at 1 uA | at most 1.7 | 1.019 / 1.011 | fast_hot | extracted core |
-| span_low_max / span_high_max: highest gain over the codes at 1 uA | at least 2.6 | 3.755 / 3.586 | tt / slow_cold | extracted core |
+| flat_low: gain deviation from its 100 nA value, 10 nA to 1 uA, code 8 | at most 6% | 5.27% | fast_hot | extracted core |
+| flat_high: gain deviation from its 10 uA value, 1 uA to 50 uA, code 8 | at most 6% | 2.88% | slow_cold | extracted core |
+| span_low_min / span_high_min: lowest gain over the codes at 1 uA | at most 1.7 | 1.020 / 1.019 | fast_hot | extracted core |
+| span_low_max / span_high_max: highest gain over the codes at 1 uA | at least 2.6 | 3.747 / 3.624 | tt / slow_cold | extracted core |
 | span_low_monotonic / span_high_monotonic: reversals in code | 0 | 0 / 0 | all | extracted core |
-| mismatch_sigma: gain sigma/mean, 100 nA, code 8, 30 samples | at most 3% | 2.32% | slow_cold | extracted core |
-| bw_low: -3 dB bandwidth at 10 nA | at least 5 kHz | 7.25 kHz | fast_hot | extracted core |
-| bw_high: -3 dB bandwidth at 10 uA | at least 500 kHz | 782 kHz | slow_cold | extracted core |
-| idd_low: supply less input at 10 nA, low range | at most 4 uA | 3.58 uA | tt | extracted core |
-| idd_high: supply less input at 1 uA, high range | at most 80 uA | 35.7 uA | tt | extracted core |
+| mismatch_sigma: gain sigma/mean, 100 nA, code 8, 30 samples | at most 3% | 2.72% | slow_cold | extracted core |
+| bw_low: -3 dB bandwidth at 10 nA | at least 5 kHz | 5.96 kHz | fast_hot | extracted core |
+| bw_high: -3 dB bandwidth at 10 uA | at least 500 kHz | 631 kHz | fast_hot | extracted core |
+| idd_low: supply less input at 10 nA, low range | at most 4 uA | 3.63 uA | tt | extracted core |
+| idd_high: supply less input at 1 uA, high range | at most 80 uA | 35.8 uA | tt | extracted core |
 | function_tt: settled gain, 100 nA, code 8, whole-circuit transient with the register | 1.9 to 2.1 | 2.009 | tt | extracted core, register in Icarus |
 | function_corners: steps outside their windows, unsettled, or range changes that dip below 0.5 or settle late | 0 | 0 | all | extracted core, register in Icarus |
-| loop_stability: phase margin of both diode loops, codes 0, 8 and 15 | at least 45 deg | 55.9 deg | slow_cold | extracted core |
-| startup_settle: settling after the last supply at 90%, nine cases | at most 200 us | 102.6 us | fast_hot | extracted core |
-| startup_state: gain at the end of each start-up case | 1.9 to 2.1 | 2.009 to 2.017 | all | extracted core |
+| loop_stability: phase margin of both diode loops, codes 0, 8 and 15 | at least 45 deg | 55.5 deg | slow_cold | extracted core |
+| startup_settle: settling after the last supply at 90%, nine cases | at most 200 us | 112.0 us | slow_cold | extracted core |
+| startup_state: gain at the end of each start-up case | 1.9 to 2.1 | 2.009 to 2.021 | all | extracted core |
 | startup_settle_fast_cold: startup_settle at ff, 3.6 V, -40 C, a crossing kept as a row | at most 200 us | 101.9 us | fast_hot at -40 C | extracted core |
 | startup_state_fast_cold: startup_state at ff, 3.6 V, -40 C | 1.9 to 2.1 | 2.018 | fast_hot at -40 C | extracted core |
-| model_agreement: largest gain error of the model, code 8, seven currents per range | at most 2% | 1.29% (Icarus and Verilator) | tt | model against extracted core |
+| model_agreement: largest gain error of the model, code 8, seven currents per range | at most 2% | 0.48% (Icarus and Verilator) | tt | model against extracted core |
 | logic_bench: failures of the register and model testbench | 0 | 0 (Icarus and Verilator) | no corner | RTL and model |
 | logic_reset: unknown output bits after reset | 0 | 0 (Icarus) | no corner | RTL |
 | flow_violations: routing DRC violations, stock OpenROAD flow | 0 | 0 | no corner | routed register |
 | flow_setup: worst setup slack at 50 MHz, 5% derate | at least 0 ns | 15.24 ns / 15.68 ns | slow / fast | routed register |
 | flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.471 ns / 0.196 ns | slow / fast | routed register |
-| flat_deep (stretch): gain deviation, 1 nA to 1 uA, up to 85 C | at most 8% | 3.60% | slow_cold, -40 C | extracted core |
-| core_gain_mid: settled gain of the drawn core, 100 nA, code 8 (`signoff run signoff/churm_core.toml`) | 1.9 to 2.1 | 2.008 to 2.017 | fast_hot | extracted core |
+| flat_deep (stretch): gain deviation, 1 nA to 1 uA, up to 85 C | at most 8% | 3.71% | fast_hot, 85 C | extracted core |
+| core_gain_mid: settled gain of the drawn core, 100 nA, code 8 (`signoff run signoff/churm_core.toml`) | 1.9 to 2.1 | 2.008 to 2.021 | all | extracted core |
+
+The rows below are the project's own, in `signoff/churm.toml`, beside the
+specification's. They judge the gain at every code a user may set and every
+range change, from the same run.
+
+| row | limit | worst | corner | view |
+|---|---|---|---|---|
+| flat_low_codes: flat_low at codes 0, 4, 8, 12 and 15 | at most 6% | 5.27% (code 8) | fast_hot | extracted core |
+| flat_high_codes: flat_high at codes 0, 4, 8, 12 and 15 | at most 6% | 2.90% | slow_cold | extracted core |
+| m3_drain: lowest drain voltage of M3 at those codes, both ranges | at least 137 mV (4 UT at 125 C) | 167 mV | fast_hot | extracted core |
+| range_change_peak: highest next-stage current over settled after a range change, codes 0, 8 and 15, 0.5 to 2 uA | at most 1.5 | 1.43 | fast_hot | extracted core |
+| range_change_errors: changes that dip below 0.5 of settled or are more than 2% off 20 us later | 0 | 3, not met: the exit from the high range at code 15, 4.6 to 6.0% off (pending) | every corner | extracted core |
+| range_supply_return: time after leaving the high range until the supply is back within 5% of its low-range value | at most 100 us | 85.7 us | slow_cold | extracted core |
+| model_codes: largest gain error of the model at codes 0, 4, 8, 12 and 15, seven currents per range | at most 2% | 0.90% (high range, code 0; Icarus and Verilator) | tt | model against extracted core |
 
 The three planted faults of this configuration were each caught by their row
 in the same run (below), and the layout fault by LVS in
@@ -104,16 +119,37 @@ in the same run (below), and the layout fault by LVS in
 one 1.32 V and -40 C.
 
 The benches print more figures that no row judges, for example the copy ratio
-and drain gaps (flat), the largest ratio between the ranges' gains (span), the
-range-change dips and peaks (function) and the start-up peak ratio (startup).
-The flat bench also sweeps codes 0, 4, 8, 12 and 15 in both ranges, one DC
-sweep per code and range, and prints the largest gain deviation over those
-codes (`low_codes_dev_pct`, `high_codes_dev_pct`), the lowest drain voltage of
-M3 (`m3_drain_min_mv`) and the widest drain gaps between M3 and M1 at codes 0
-and 15.
-Each bench was also run once at the crossings of the corners (`make
-crossings`); the results, misses included, are in the Crossings table
-(`doc/crossings.rst`).
+and drain gaps (flat, with the widest drain gaps between M3 and M1 at codes 0
+and 15), the largest ratio between the ranges' gains (span), the range-change
+dips and peaks at 1 uA and code 8 (function), the dip, peak and error of each
+range change (range) and the start-up peak ratio (startup). Each bench was
+also run once at the crossings of the corners (`make crossings`); the results,
+misses included, are in the Crossings table (`doc/crossings.rst`).
+
+Against the run of commit 24cb152, before the high segments were joined by
+their common source, mismatch_sigma rose from 2.32% to 2.72% (slow_cold),
+bw_low fell from 7.25 to 5.96 kHz and bw_high from 782 to 631 kHz (both now
+worst at fast_hot), and startup_settle rose from 102.6 to 112.0 us. Each row
+still holds. Between the two runs the cells gained the added output cascode,
+the common-source join and the ramped adders of churm_bias; which of them
+moved each figure was not traced.
+
+## Range changes
+
+A change of RANGE is sequenced inside Churm. Entering the high range, the
+range plates, held at D1 and D2 by their buffers, are switched in, the sink,
+DAC and VAR drive currents rise over about 10 us, and the common source SH
+of the three high segments falls from about 0.1 V to VSS over about 10 us,
+which brings the high segments in by one common factor. Leaving it, the VAR
+drive fades within about 10 us, the range switches open over a few
+microseconds, SH rises once the VAR drive has gone (GO from `churm_bias`),
+and the DAC and sink currents follow over some 40 us. The range bench
+(`benches/range.sp`) changes RANGE both ways at codes 0, 8 and 15 and at 0.5,
+1 and 2 uA, and reads the next stage's diode current. Every change stays
+between 0.5 and 1.5 times its settled value, and the low range is back at its
+own supply current within 100 us. The exit from the high range at code 15 is
+still 4.6 to 6.0% off its settled value 20 us after the change; it is on the
+pending list.
 
 ## Control register and the function bench
 
@@ -203,20 +239,22 @@ at code 8 (`gain_err_pct`, the figure of model_agreement), over all five codes
 
 | range | code | error before (%) | error now (%) |
 |---|---|---|---|
-| low | 0 | 0.08 | 0.33 |
-| low | 4 | 1.37 | 0.35 |
-| low | 8 | 0.36 | 0.47 |
-| low | 12 | 0.92 | 0.48 |
-| low | 15 | 1.92 | 0.49 |
-| high | 0 | 0.04 | 0.48 |
-| high | 4 | 1.25 | 0.34 |
-| high | 8 | 1.29 | 0.40 |
-| high | 12 | 1.88 | 0.40 |
-| high | 15 | 3.74 | 0.33 |
+| low | 0 | 0.08 | 0.26 |
+| low | 4 | 1.37 | 0.21 |
+| low | 8 | 0.36 | 0.33 |
+| low | 12 | 0.92 | 0.41 |
+| low | 15 | 1.92 | 0.37 |
+| high | 0 | 0.04 | 0.90 |
+| high | 4 | 1.25 | 0.35 |
+| high | 8 | 1.29 | 0.48 |
+| high | 12 | 1.88 | 0.47 |
+| high | 15 | 3.74 | 0.70 |
 
 Both columns are the largest error over seven currents at tt, model against
-extracted core, the same in Icarus and in Verilator (`signoff sim
-signoff/churm.toml model --corner tt`). `make model-sweep` prints the model's
+extracted core, the same in Icarus and in Verilator. The first is from
+`signoff sim signoff/churm.toml model --corner tt` before the fit was
+reworked, the second from the model bench of the CI run with the cells of
+commit 41ed881. `make model-sweep` prints the model's
 gain from 1 nA to 100 uA at every code in both ranges; outside its own range
 each segment's fit is extrapolated.
 
@@ -260,16 +298,17 @@ means that every failure is on the pending list.
 |---|---|
 | `make check` | the test command: the project's own tests, the drawn core, the rules script, the control register for d_cosim, then `signoff run` on both configurations |
 | `make cosim` | compiles the control register and its wrapper into `build/cosim/churm_ctrl.vvp` for the function bench |
-| `make sim` | runs every bench on the whole circuit at the typical corner and prints the rows |
+| `make sim` | draws the core and compiles the register first, then runs every bench on the whole circuit at the typical corner and prints the rows; it exits non-zero while a row is missed, pending ones included |
 | `make layout` | draws churm_core into `build/gds/churm_core.gds` from the kit's PCells |
 | `make layout-png` | redraws `doc/layout_core.png` from the GDS |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core |
 | `make logic` | runs the register testbench and reset test on the model parameters of the last logic bench run (`MODEL_PARAMS=` another file) |
 | `make flow` | takes the register through the OpenROAD flow and prints violations and slack |
 | `make model-sweep` | fits the model at tt and prints its gain against current at every code, also as `build/model_sweep.csv` |
-| `make schematic` | runs every bench on the schematic of every cell at the three corners, for the datasheet |
+| `make schematic` | runs every bench on the schematic of every cell at the three corners, for the datasheet (after `make layout` and `make cosim`, which the configuration reads) |
 | `make datasheet` | writes the datasheet's tables and plots from the last `signoff run` (its model fit included) and `make schematic` (needs matplotlib) |
 | `make crossings` | runs every bench once at the crossings of the corners and writes `doc/crossings.rst` |
+| `make kit-wide-metal` | runs the kit's KLayout deck (topmetal2 table, recommended rules on) on the wide TopMetal2 cases of `tests/cases/kit_wide_metal.json` and compares with what they record |
 
 `.ci/run` installs what the checks use (make from Debian, pytest, klayout,
 numpy and scipy from PyPI), checks for the tools above and the PDK, prints the pending list and
@@ -283,17 +322,27 @@ file reader, their deck text and the documents).
 ## Open items
 
 `signoff/pending` lists what is not met or not built, and CI prints it.
-Every row of the specification is met. The list holds three items of the
-project's own, each with its reason: the kit's Magic extraction counts poly
-capacitance over transistor gates, which makes the extracted core pessimistic
-(a 'tool:' row); the kit's wide-metal rules are run with shielding on, so the
-project's own script measures them; and the start-up case with slow
-transistors and fast passives, which no locked corner can set, is met only in
-the Crossings table.
+Every row of the specification is met. The list holds:
+
+- one row of the project's own that is not met: range_change_errors, the exit
+  from the high range at code 15, 4.6 to 6.0% off its settled value 20 us
+  later against 2%, after three recorded attempts (design notes, section
+  Range changes at every code);
+- the kit's Magic extraction counting poly capacitance over transistor gates,
+  which makes the extracted core pessimistic (a 'tool:' row);
+- the kit's wide-metal rule TM2.bR, which on the project's own cases (`make
+  kit-wide-metal`, `tests/cases/kit_wide_metal.json`) flags a 10 um
+  TopMetal2 line 4 um from a 3 um line but not two 10 um lines 4 um apart
+  over 100 um, so the project's own script measures the rule;
+- the start-up case with slow transistors and fast passives, which no locked
+  corner can set, met only in the Crossings table;
+- the parts not built yet: the power-down mode, the margins of the mismatch
+  row on 200 samples and of the sleep current at every corner, the drawing of
+  every leaf other than churm_core, and the hard macro.
 
 ## Documents
 
 - `doc/datasheet.rst` is the datasheet, written as a user guide.
 - `doc/design_review.rst` holds the review of the plan and the run that covers each finding.
 - `doc/design_notes.rst` keeps each design failure met on the way, with its cause and fix.
-- `doc/crossings.rst` is the Crossings table of `make crossings`, run with the cells and benches of commit 24cb152.
+- `doc/crossings.rst` is the Crossings table of `make crossings`, run with the cells and benches of commit 41ed881.
