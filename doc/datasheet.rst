@@ -209,7 +209,7 @@ The current that Churm draws from VDD beyond its input current is 3.63 uA in
 the low range at 10 nA and 35.8 uA in the high range at 1 uA (tt, rows
 idd_low and idd_high of the CI run, extracted core). The specification sets it at the typical corner.
 At the crossings of the corners (Crossings, made by ``make crossings``) the
-low-range figure rises to 4.87 uA at ff, 2.7 V, 125 C.
+low-range figure rises to 4.80 uA at ff, 2.7 V, 125 C.
 
 Bandwidth
 ---------
@@ -324,4 +324,7 @@ which CI prints, keeps these items of the project's own:
   cell but the core, and the hard macro.
 
 The supply current is specified at tt only. At crossings of the corners the
-low-range figure reads above the typical limit (Crossings).
+low-range figure reads above the typical limit (Crossings). The Crossings
+table also shows three misses outside the locked corners: flat_low at 6.15%
+(ff, 2.7 V, 125 C), bw_low at 4.98 kHz and the entry into the high range at
+0.5 uA 3.18% off after 20 us (both ff, 3.6 V, 125 C with wcs passives).

@@ -696,3 +696,37 @@ and a faster one turns the VAR drive off. The case stays in the range bench
 and its row in the pending list, with its best figure. A repair would scale
 the VARs by switched segments, so that the range change does not move the
 control currents at all.
+
+Crossings after the common-source join
+--------------------------------------
+
+``make crossings`` with the cells of commit 41ed881 met every row of the
+locked corners' benches at the five crossings except the code-15 exit above
+and three new misses. Each is in the pending list with its figure. None of
+their causes has been traced yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - row
+     - now
+     - crossings run of commit 24cb152
+   * - ff, 2.7 V, 125 C
+     - flat_low (code 8), flat_low_codes
+     - 6.15%
+     - 5.06% (flat_low)
+   * - ff, 3.6 V, 125 C, rppd and MIM at wcs
+     - bw_low
+     - 4.98 kHz
+     - 6.13 kHz
+   * - ff, 3.6 V, 125 C, rppd and MIM at wcs
+     - range entry at 0.5 uA, error 20 us later
+     - 3.18% (code 0), 2.87% (code 8)
+     - not run (no range bench)
+
+Between the two runs the cells gained the added output cascode, the common
+source SH with its drive, and the ramped adders of ``churm_bias``. The
+low-range idle current at the crossings reads 4.14, 4.80 and 4.06 uA (ss,
+2.7 V, 125 C; ff, 2.7 V, 125 C; ff with wcs passives), against 4.08, 4.87
+and 4.12 uA before.

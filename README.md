@@ -336,6 +336,10 @@ Every row of the specification is met. The list holds:
   over 100 um, so the project's own script measures the rule;
 - the start-up case with slow transistors and fast passives, which no locked
   corner can set, met only in the Crossings table;
+- three misses at crossings of the corners, outside the locked corners:
+  flat_low at 6.15% (ff, 2.7 V, 125 C), bw_low at 4.98 kHz and the entry into
+  the high range at 0.5 uA, 3.18% off after 20 us (both ff, 3.6 V, 125 C with
+  wcs passives);
 - the parts not built yet: the power-down mode, the margins of the mismatch
   row on 200 samples and of the sleep current at every corner, the drawing of
   every leaf other than churm_core, and the hard macro.
