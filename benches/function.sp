@@ -11,7 +11,7 @@ vddd vddd 0 pwl(0 0 10u {vddd})
 * a free-running 50 MHz clock this deck took 12 minutes to reach 75 us, against
 * 14 s to 100 us with the bursts.
 .model bus d_source(input_file="$ROOT/benches/function.vec")
-abus [clk rst_n we data4 data3 data2 data1 data0] bus
+abus [clk rst_n we data5 data4 data3 data2 data1 data0] bus
 
 * control register in Icarus, from make cosim
 * Its output delay is 0.1 ns, because with the default 1 ns, and with 0.5 ns,
@@ -19,7 +19,8 @@ abus [clk rst_n we data4 data3 data2 data1 data0] bus
 * reset state reaches the pins at the first time step after 0 (a few ns, with
 * a warning of an impossible delay in the log), while VDDD is still ramping.
 .model register d_cosim delay=0.1n simulation="ivlng" sim_args=["$ROOT/build/cosim/churm_ctrl.vvp"]
-areg [clk rst_n we data4 data3 data2 data1 data0] [q4 q3 q2 q1 q0] register
+* PD (q5) stays 0 through the sequence and is not yet wired to a pin
+areg [clk rst_n we data5 data4 data3 data2 data1 data0] [q5 q4 q3 q2 q1 q0] register
 
 * register outputs at VDDD level
 .model pins dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)

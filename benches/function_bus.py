@@ -11,18 +11,18 @@ RESET_RELEASE_US = 20
 # starts exactly at its target time.
 OUTPUT_DELAY_NS = 0.1
 
-# target time of the pin edge (us), label, RANGE, CODE
+# target time of the pin edge (us), label, PD, RANGE, CODE
 WRITES = [
-    (450, "RANGE high", 1, 8),
-    (700, "code 15", 1, 15),
-    (800, "code 0", 1, 0),
-    (900, "code 8", 1, 8),
-    (1050, "RANGE low", 0, 8),
+    (450, "RANGE high", 0, 1, 8),
+    (700, "code 15", 0, 1, 15),
+    (800, "code 0", 0, 1, 0),
+    (900, "code 8", 0, 1, 8),
+    (1050, "RANGE low", 0, 0, 8),
 ]
 
 
-def states(clk, rst_n, we, range_bit, code):
-    bits = [clk, rst_n, we, range_bit] + [(code >> k) & 1 for k in (3, 2, 1, 0)]
+def states(clk, rst_n, we, pd, range_bit, code):
+    bits = [clk, rst_n, we, pd, range_bit] + [(code >> k) & 1 for k in (3, 2, 1, 0)]
     return " ".join(f"{bit}s" for bit in bits)
 
 
@@ -48,15 +48,15 @@ def burst(target_us, old, new):
 def lines():
     text = [
         "* Written by benches/function_bus.py; change the writes there and rerun it",
-        "* time, clk, rst_n, we, data[4] (RANGE), data[3:0] (CODE)",
+        "* time, clk, rst_n, we, data[5] (PD), data[4] (RANGE), data[3:0] (CODE)",
         "",
-        "* reset to code 8 and the low range",
-        row(0, 0, 0, 0, 0, 8),
-        row(RESET_RELEASE_US * 1000, 0, 1, 0, 0, 8),
+        "* reset to code 8, the low range and PD = 0",
+        row(0, 0, 0, 0, 0, 0, 8),
+        row(RESET_RELEASE_US * 1000, 0, 1, 0, 0, 0, 8),
     ]
-    old = (0, 8)
-    for target, label, range_bit, code in WRITES:
-        new = (range_bit, code)
+    old = (0, 0, 8)
+    for target, label, pd, range_bit, code in WRITES:
+        new = (pd, range_bit, code)
         text += ["", f"* {label} at {target} us"] + burst(target, old, new)
         old = new
     return text

@@ -83,7 +83,7 @@ def circuit_points(bench):
 def testbench(points):
     lines = ["// Churm model at the whole-circuit points", "module model_points;",
              "  real iin, iout;", "  logic [3:0] code;", "  logic range_high;", "",
-             "  churm_model dut (.IIN(iin), .CODE(code), .RANGE(range_high), .IOUT(iout));", "",
+             "  churm_model dut (.IIN(iin), .CODE(code), .RANGE(range_high), .PD(1'b0), .IOUT(iout));", "",
              "  initial begin"]
     for index, point in enumerate(points):
         lines.append(f"    iin = {point['iin']:.9e}; code = 4'd{point['code']}; "

@@ -4,6 +4,7 @@ module churm_model (
   input  real        IIN,
   input  logic [3:0] CODE,
   input  logic       RANGE,
+  input  logic       PD,
   output real        IOUT
 );
 
@@ -211,6 +212,8 @@ module churm_model (
     return (a > b) ? a : b;
   endfunction
 
-  assign IOUT = output_current(IIN, CODE, RANGE);
+  // The leakage of the powered-down circuit is left out, so IOUT reads 0
+  // while PD is asserted.
+  assign IOUT = PD ? 0.0 : output_current(IIN, CODE, RANGE);
 
 endmodule

@@ -20,7 +20,7 @@ module model_sweep;
   logic range_high;
   real currents[{count}] = '{{{currents}}};
 
-  churm_model dut (.IIN(iin), .CODE(code), .RANGE(range_high), .IOUT(iout));
+  churm_model dut (.IIN(iin), .CODE(code), .RANGE(range_high), .PD(1'b0), .IOUT(iout));
 
   initial begin
     for (int level = 0; level < 2; level++)

@@ -8,9 +8,10 @@ module churm_ctrl_reset_tb;
   logic       clock_on = 1'b0;
   logic       rst_n = 1'bx;
   logic       we = 1'bx;
-  logic [4:0] data = 5'bx;
+  logic [5:0] data = 6'bx;
   logic [3:0] CODE;
   logic       RANGE;
+  logic       PD;
 
   int unknown = 0;
 
@@ -20,21 +21,22 @@ module churm_ctrl_reset_tb;
     .we   (we),
     .data (data),
     .CODE (CODE),
-    .RANGE(RANGE)
+    .RANGE(RANGE),
+    .PD   (PD)
   );
 
   // 50 MHz bus clock, started on demand
   always #10 if (clock_on) clk = ~clk;
 
   task automatic count_unknown(input string what);
-    logic [4:0] outputs;
+    logic [5:0] outputs;
     int found;
-    outputs = {RANGE, CODE};
+    outputs = {PD, RANGE, CODE};
     found = 0;
-    for (int bit_index = 0; bit_index < 5; bit_index++) begin
+    for (int bit_index = 0; bit_index < 6; bit_index++) begin
       if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) found++;
     end
-    $display("%s: CODE %b RANGE %b, %0d unknown bits", what, CODE, RANGE, found);
+    $display("%s: CODE %b RANGE %b PD %b, %0d unknown bits", what, CODE, RANGE, PD, found);
     unknown += found;
   endtask
 

@@ -12,8 +12,9 @@ sys.path.insert(0, BENCHES)
 
 import function_bus  # noqa: E402
 
-# pin state from each time on (us): RANGE, CODE
-TIMELINE = [(0, 0, 8), (450, 1, 8), (700, 1, 15), (800, 1, 0), (900, 1, 8), (1050, 0, 8)]
+# pin state from each time on (us): PD, RANGE, CODE
+TIMELINE = [(0, 0, 0, 8), (450, 0, 1, 8), (700, 0, 1, 15), (800, 0, 1, 0), (900, 0, 1, 8),
+            (1050, 0, 0, 8)]
 
 
 def read_vectors(path):
@@ -26,7 +27,7 @@ def read_vectors(path):
             match = re.fullmatch(r"([0-9.]+)us", words[0])
             assert match, f"time without a unit of us: {line.strip()}"
             bits = [int(word[0]) for word in words[1:]]
-            assert len(bits) == 8 and all(word[1] == "s" for word in words[1:]), line
+            assert len(bits) == 9 and all(word[1] == "s" for word in words[1:]), line
             rows.append((float(match.group(1)), bits))
     return rows
 
@@ -40,17 +41,17 @@ def deck_delay_ns():
 
 
 def pin_changes(rows, delay_ns):
-    """Run the register over the vectors: asynchronous reset to code 8 and the
-    low range, load on a rising clock edge while we is high."""
+    """Run the register over the vectors: asynchronous reset to code 8, the
+    low range and PD = 0, load on a rising clock edge while we is high."""
     state = None
     changes = []
     clock = 0
-    for time, (clk, rst_n, we, range_bit, *code_bits) in rows:
+    for time, (clk, rst_n, we, pd, range_bit, *code_bits) in rows:
         new = state
         if not rst_n:
-            new = (0, 8)
+            new = (0, 0, 8)
         elif clk and not clock and we:
-            new = (range_bit, int("".join(map(str, code_bits)), 2))
+            new = (pd, range_bit, int("".join(map(str, code_bits)), 2))
         clock = clk
         if new != state:
             changes.append((time + delay_ns / 1000 if state else time, *new))
@@ -90,3 +91,8 @@ def test_we_is_low_on_the_outer_edges():
     rows = read_vectors(os.path.join(BENCHES, "function.vec"))
     loads = [time for (time, bits), (_, before) in zip(rows[1:], rows) if bits[0] and not before[0] and bits[2]]
     assert len(loads) == len(function_bus.WRITES)
+
+
+def test_pd_stays_low():
+    rows = read_vectors(os.path.join(BENCHES, "function.vec"))
+    assert all(bits[3] == 0 for _, bits in rows)
