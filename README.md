@@ -58,6 +58,10 @@ in order, are VDD VDDD VSS IIN IOUT CODE3 CODE2 CODE1 CODE0 RANGE.
 | RANGE | input | 0 is the low range (10 nA to 1 uA), 1 the high range (1 uA to 50 uA) |
 
 While VDDD is absent the level shifters hold code 8 and the low range.
+If VDDD falls after VDD is up, each level shifter keeps its last state on
+VDD, so the gain does not move. The deck `benches/retention.sp` settles at
+code 15 in the high range, ramps VDDD to 0 in 10 us and reads the gain and
+the supply current 1 ms later. It is not yet a bench of the configuration.
 
 ## Results
 
