@@ -111,10 +111,10 @@ below VDD - 1.5 V.
 Control register
 ----------------
 
-The register ``rtl/churm_ctrl.sv`` (module ``churm_ctrl``) holds CODE and
-RANGE for the microcontroller's bus. It loads ``data`` on the rising edge of
-the bus clock while ``we`` is high. CODE and RANGE come straight from
-flip-flops, so the analog pins never see a decoding glitch.
+The register ``rtl/churm_ctrl.sv`` (module ``churm_ctrl``) holds CODE,
+RANGE and PD for the microcontroller's bus. It loads ``data`` on the rising
+edge of the bus clock while ``we`` is high. CODE, RANGE and PD come straight
+from flip-flops, so the analog pins never see a decoding glitch.
 
 .. list-table::
    :header-rows: 1
@@ -128,19 +128,22 @@ flip-flops, so the analog pins never see a decoding glitch.
      - bus clock, up to 50 MHz
    * - rst_n
      - input
-     - asynchronous reset, active low, sets code 8 and the low range
+     - asynchronous reset, active low, sets code 8, the low range and PD = 0
    * - we
      - input
      - write enable, sampled on the rising edge of clk
-   * - data[4:0]
+   * - data[5:0]
      - input
-     - data[4] is RANGE, data[3:0] is CODE
+     - data[5] is PD, data[4] is RANGE, data[3:0] is CODE
    * - CODE[3:0]
      - output
      - to the CODE pins of ``churm``
    * - RANGE
      - output
      - to the RANGE pin of ``churm``
+   * - PD
+     - output
+     - to the PD pin of ``churm``
 
 Using Churm
 -----------
