@@ -10,7 +10,7 @@
 iin nin 0 dc {iin} ac 1
 cin nin 0 1p
 rin nin 0 {100/iin}
-xdut vdd vddd 0 pin pout code3 code2 code1 code0 range churm
+xdut vdd vddd 0 pin pout code3 code2 code1 code0 range 0 churm
 
 .control
 set wr_singlescale

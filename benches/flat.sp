@@ -18,7 +18,7 @@ breq req 0 V = pwl(v(x), 0,1u, 1,500n, 2,200n, 3,100n, 4,50n, 5,20n, 6,10n, 7,5n
 bin nin 0 I = v(req)
 brin nin 0 I = v(nin) * v(req) / 100
 cin nin 0 1p
-xdut vdd vddd 0 pin pout code3 code2 code1 code0 range i1 d1 d1 i2 d2 d2 churm_open
+xdut vdd vddd 0 pin pout code3 code2 code1 code0 range 0 i1 d1 d1 i2 d2 d2 churm_open
 
 * copy current probes between duplicator and core
 vp1 i1 d1 0

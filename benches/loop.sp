@@ -12,7 +12,7 @@
 iin nin 0 {iin}
 cin nin 0 1p
 rin nin 0 {100/iin}
-xdut vdd vddd 0 pin pout code3 code2 code1 code0 range d1 d1 f1 d2 d2 f2 churm_open
+xdut vdd vddd 0 pin pout code3 code2 code1 code0 range 0 d1 d1 f1 d2 d2 f2 churm_open
 vinj1 f1 d1 dc 0 ac {a1}
 vinj2 f2 d2 dc 0 ac {a2}
 

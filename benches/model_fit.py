@@ -414,8 +414,8 @@ vibd ibd 0 1.0
 vibv1 ibv1 0 1.0
 vibv2 ibv2 0 1.0
 vibr ibr 0 1.0
-xbias vdd 0 rng rngb ibs ibd ibv1 ibv2 ibr go churm_bias
-xsink vdd 0 ibs rng rngb g1 g2 d1 d2 churm_sink
+xbias vdd 0 rng rngb ibs ibd ibv1 ibv2 ibr go 0 vdd churm_bias
+xsink vdd 0 ibs rng rngb g1 g2 d1 d2 gx 0 vdd churm_sink
 * VARs and high cascodes off, drains and follower gates on the swept source
 vd d 0 0
 vd1 d d1 0
@@ -477,7 +477,7 @@ vx x 0 0
 bin pin 0 I = exp(v(x))
 vd1 d1 0 1.1
 vd2 d2 0 1.1
-xdup vdd 0 pin d1 d2 churm_dup
+xdup vdd 0 pin d1 d2 0 vdd churm_dup
 .control
 set wr_singlescale
 set wr_vecnames
@@ -520,7 +520,7 @@ xls2 vdd vddd 0 code2 c2 c2b vdd 0 churm_ls
 xls1 vdd vddd 0 code1 c1 c1b vdd 0 churm_ls
 xls0 vdd vddd 0 code0 c0 c0b vdd 0 churm_ls
 xlsr vdd vddd 0 range rng rngb vdd 0 churm_ls
-xbias vdd 0 rng rngb ibs ibd ibv1 ibv2 ibr go churm_bias
+xbias vdd 0 rng rngb ibs ibd ibv1 ibv2 ibr go 0 vdd churm_bias
 * SH ramp bias diode of churm_out on the reference output
 xibr ibr ibr vdd vdd sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * sink diode unit of churm_sink on the follower bias output

@@ -27,7 +27,7 @@ iin nin 0 {iin}
 cin nin 0 1p
 rin nin 0 {100/iin}
 vin pin nin 0
-xdut vdd vddd 0 pin pout code3 code2 code1 code0 range churm
+xdut vdd vddd 0 pin pout code3 code2 code1 code0 range 0 churm
 
 * next stage, with the diode's own current on a 0 V probe apart from its 2 pF
 vout ld pout 0

@@ -26,7 +26,7 @@ iin nin 0 100n
 cin nin 0 1p
 rin nin 0 1g
 vin pin nin 0
-xdut vdd vddd 0 pin pout code3 code2 code1 code0 range churm
+xdut vdd vddd 0 pin pout code3 code2 code1 code0 range 0 churm
 vout ld pout 0
 xload ld ld vddl vddl sg13_hv_pmos w=40u l=1u as=12p ad=12p ps=80.6u pd=80.6u
 cload ld 0 2p

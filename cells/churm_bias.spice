@@ -1,5 +1,5 @@
 * churm_bias
-.subckt churm_bias VDD VSS RANGE RANGEB IBS IBD IBV1 IBV2 IBR GO
+.subckt churm_bias VDD VSS RANGE RANGEB IBS IBD IBV1 IBV2 IBR GO PD PDB
 
 * beta multiplier core
 * NMOS unit 10u/4u, weak inversion at 100 nA, about 1 mV sigma offset against the 59 mV across the resistor
@@ -38,11 +38,20 @@ xr17 r16 VSS VSS rppd w=0.5u l=68u b=0
 * sense copy, one mirror unit
 xms1 start pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * injector, long to limit the kick into ngate to a few uA
-xms2 ngate start VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xms2 ngate start inj VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * about 10x the injector gate capacitance against coupling from VDD
 xcs start VSS cap_cmim w=10u l=10u
 * off device, 0.3 nA at ff 125 C against the 50 nA of xms1
 xmsl start VSS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+
+* power-down
+* Pull pgate to VDD and ngate to VSS, which stops every output, and reset the
+* start node so that PD falling restarts the core as the VDD ramp does. The
+* injector's source opens meanwhile, or it would feed the held ngate.
+xpu pgate PDB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ pgate and the start cap discharge within 1 us
+xpn ngate PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpr start PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpi inj PD VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ drops a few mV at the injector's few uA
 
 * low range outputs
 * mirror units as in the core, VSD above 1.3 V leaves wide margin for saturation
