@@ -525,7 +525,7 @@ xbias vdd 0 rng rngb ibs ibd ibv1 ibv2 ibr go 0 vdd churm_bias
 xibr ibr ibr vdd vdd sg13_hv_pmos w=2u l=10u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * sink diode unit of churm_sink on the follower bias output
 xibs ibs ibs 0 0 sg13_hv_nmos w=8u l=4u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xdac vdd 0 ibd c3 c2 c1 c0 c3b c2b c1b c0b ictrl1 ictrl2 churm_dac
+xdac vdd 0 ibd c3 c2 c1 c0 c3b c2b c1b c0b ictrl1 ictrl2 vdd churm_dac
 vp1 sense1 ictrl1 0
 vp2 sense2 ictrl2 0
 xvc1 vdd 0 mid1 vr1 ibv1 sense1 g1 churm_varctl

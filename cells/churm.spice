@@ -19,7 +19,7 @@ xlsp VDD VDDD VSS PD halt haltb VDD VSS churm_ls
 
 * bias and tap control
 xbias VDD VSS rng rngb ibs ibd ibv1 ibv2 ibr go halt haltb churm_bias
-xdac VDD VSS ibd c3 c2 c1 c0 c3b c2b c1b c0b ictrl1 ictrl2 churm_dac
+xdac VDD VSS ibd c3 c2 c1 c0 c3b c2b c1b c0b ictrl1 ictrl2 haltb churm_dac
 xvc1 VDD VSS mid1 vr1 ibv1 ictrl1 g1 churm_varctl
 xvc2 VDD VSS mid2 vr2 ibv2 ictrl2 g2 churm_varctl
 

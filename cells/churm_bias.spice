@@ -52,6 +52,14 @@ xpu pgate PDB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4
 xpn ngate PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpr start PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpi inj PD VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ drops a few mV at the injector's few uA
+* Hold the outputs as well. Each output feeds a diode in another cell, and a
+* floating diode gate decays as C n UT / t, which took its mirrors' current
+* down to 7 nA only some 400 us after entry.
+xpo1 IBS PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpo2 IBD PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpo3 IBV1 PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpo4 IBV2 PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpo5 IBR PDB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * low range outputs
 * mirror units as in the core, VSD above 1.3 V leaves wide margin for saturation

@@ -1,5 +1,5 @@
 * churm_dac
-.subckt churm_dac VDD VSS IBD D3 D2 D1 D0 D3B D2B D1B D0B ICTRL1 ICTRL2
+.subckt churm_dac VDD VSS IBD D3 D2 D1 D0 D3B D2B D1B D0B ICTRL1 ICTRL2 PDB
 
 * input diode, four units
 xmd0 IBD IBD VSS VSS sg13_hv_nmos w=6u l=8u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u  ; 48 um^2 for about 1 mV sigma(VT), long L, weak inversion at 12.5 nA, moderate at 160 nA
@@ -66,5 +66,9 @@ xms4b4 ICTRL2 D3 group3 VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u 
 xms4b5 ICTRL2 D3 group3 VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xms4b6 ICTRL2 D3 group3 VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xms4b7 ICTRL2 D3 group3 VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* power-down, the ICTRL diodes of churm_varctl held off
+xpc1 ICTRL1 PDB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpc2 ICTRL2 PDB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 .ends churm_dac

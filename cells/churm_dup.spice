@@ -20,5 +20,7 @@ xmc2 D2  cg s2 s2 sg13_hv_pmos w=32u l=0.5u ng=2 as=4.8p ad=4.8p ps=36u pd=36u
 * pulled to VDD in power-down, so I1 and I2 stop while the input device stays
 * a diode and the source keeps its compliance.
 xpg cg PD IIN VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ gate path only, no DC current
-xpo cg PDB VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The pull-up overlaps the pass for a few ns at each PD edge and then feeds
+* the input pin, so it is kept weak.
+xpo cg PDB VDD VDD sg13_hv_pmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ about 1 uA, charges cg within 1 us
 .ends

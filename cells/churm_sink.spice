@@ -104,4 +104,9 @@ xpd2 D2 PD VSS VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpg1 G1 PD VSS VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpg2 G2 PD VSS VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpgx GX PD VSS VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* buffer mirrors off, or their decay charges the plates
+* The pull-ups are long. At 1u/0.4u the transient stopped on "timestep too
+* small" at the PD shifter output as PD rose.
+xpa1 a1 PDB VDD VDD sg13_hv_pmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpa2 a2 PDB VDD VDD sg13_hv_pmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends
