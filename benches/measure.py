@@ -520,8 +520,135 @@ def idd(folder):
     print("operating points converged", flush=True)
 
 
+# power-down bench: PD rises at 50 us and falls at 450 us, or starts high and
+# falls at 50 us in the late-range cases, whose RANGE rises at 60, 70 or 100 us
+PD_DOWN_US = 50
+PD_WAKE_US = 450
+PD_LATE_WAKE_US = 50
+PD_LEAK_US = 50
+PD_ENTRY_BAND = 0.01
+PD_WAKE_BAND = 0.02
+PD_STEADY_BAND = 0.005
+PD_CASES = (("10n", 10e-9), ("100n", 100e-9), ("1u", 1e-6), ("50u", 50e-6))
+PD_CROSS = (("0", "high to low"), ("1", "low to high"))
+PD_LATE = (("1u", 1e-6, "empty plates"), ("10n", 10e-9, "plates at 1 V"))
+PD_LATE_CHANGES = ("60u", "70u", "100u")
+
+
+def read_powerdown(folder, name, current):
+    """Columns of one power-down case: time (us), input, next stage, output
+    pin and supply current, V(D1) and V(D2)."""
+    rows = read_table(os.path.join(folder, f"pd_{name}.dat"), 7)
+    check_currents([current], [rows[0][1]])
+    time = [row[0] * 1e6 for row in rows]
+    columns = [[row[k] for row in rows] for k in range(1, 7)]
+    return time, columns
+
+
+def window_mean(time, value, start, end):
+    inside = [v for t, v in zip(time, value) if start <= t <= end]
+    if len(inside) < 3:
+        raise MeasureError(f"only {len(inside)} samples between {start} and {end} us")
+    return sum(inside) / len(inside)
+
+
+def last_outside(time, value, start, end, reference, band):
+    """Time after start of the last sample up to end outside band of reference,
+    0 if none is."""
+    last = start
+    for t, v in zip(time, value):
+        if start <= t <= end and abs(v / reference - 1) > band:
+            last = t
+    return last - start
+
+
+def wake_figures(time, input_current, next_stage, wake):
+    """Settling time of the gain after the wake, the highest next-stage current
+    over its settled value, and the lowest after it first reached 90%."""
+    end = time[-1]
+    gain = [n / i for n, i in zip(next_stage, input_current)]
+    tail = [g for t, g in zip(time, gain) if end - RANGE_STEADY_US <= t]
+    if len(tail) < 3:
+        raise MeasureError(f"too few samples before the end at {end:.0f} us")
+    if (max(tail) - min(tail)) > PD_STEADY_BAND * abs(tail[-1]):
+        raise MeasureError(f"gain not steady over the last {RANGE_STEADY_US} us after the wake at {wake} us")
+    settle = last_outside(time, gain, wake, end, gain[-1], PD_WAKE_BAND)
+    final = next_stage[-1]
+    if final <= 0:
+        raise MeasureError(f"settled next-stage current {final:.4g} A is not positive")
+    after = [(t, v / final) for t, v in zip(time, next_stage) if t >= wake]
+    peak = max(v for t, v in after)
+    reached = [k for k, (t, v) in enumerate(after) if v >= 0.9]
+    dip = min(v for t, v in after[reached[0]:]) if reached else 0.0
+    return settle, peak, dip
+
+
+def powerdown(folder):
+    check_operating_points(folder)
+    leaks = []
+    outputs = []
+    entries = {}
+    wakes = {}
+    peaks = []
+    for name, current in PD_CASES:
+        time, (input_current, next_stage, output, supply, d1, d2) = read_powerdown(folder, name, current)
+        before = window_mean(time, output, PD_DOWN_US - 10, PD_DOWN_US)
+        running = window_mean(time, next_stage, PD_DOWN_US - 10, PD_DOWN_US)
+
+        # entry: the pin current of the output, then the next stage's overshoot
+        entry = 0.0
+        for t, v in zip(time, output):
+            if PD_DOWN_US <= t <= PD_WAKE_US and abs(v) > PD_ENTRY_BAND * before:
+                entry = t - PD_DOWN_US
+        entries[name] = entry
+        entry_peak = max(v for t, v in zip(time, next_stage) if PD_DOWN_US <= t <= PD_WAKE_US) / running
+
+        # leakage over the last 50 us of the power-down
+        start = PD_WAKE_US - PD_LEAK_US
+        idd = -window_mean(time, supply, start, PD_WAKE_US) - window_mean(time, input_current, start, PD_WAKE_US)
+        iout = window_mean(time, next_stage, start, PD_WAKE_US)
+        pin = window_mean(time, output, start, PD_WAKE_US)
+        leaks.append(idd)
+        outputs.append(iout)
+        print(f"{name}A, power-down: supply less input {idd * 1e9:.3f} nA, next stage {iout * 1e9:.4f} nA, "
+              f"output pin {pin * 1e9:.4f} nA, V(D1) {window_mean(time, d1, start, PD_WAKE_US) * 1e3:.2f} mV, "
+              f"V(D2) {window_mean(time, d2, start, PD_WAKE_US) * 1e3:.2f} mV", flush=True)
+
+        settle, wake_peak, dip = wake_figures(time, input_current, next_stage, PD_WAKE_US)
+        wakes[name] = settle
+        peaks += [entry_peak, wake_peak]
+        print(f"{name}A: entry {entry:.2f} us, peak {entry_peak:.3f}; wake {settle:.1f} us, "
+              f"peak {wake_peak:.3f}, lowest after 90% {dip:.3f}", flush=True)
+
+    for direction, label in PD_CROSS:
+        time, (input_current, next_stage, output, supply, d1, d2) = read_powerdown(folder, f"cross_{direction}", 1e-6)
+        settle, peak, dip = wake_figures(time, input_current, next_stage, PD_WAKE_US)
+        peaks.append(peak)
+        print(f"1uA, {label} in power-down: wake {settle:.1f} us, peak {peak:.3f}, lowest after 90% {dip:.3f}",
+              flush=True)
+        say("cross_wake_us", settle)
+
+    for name, current, label in PD_LATE:
+        for change in PD_LATE_CHANGES:
+            time, (input_current, next_stage, output, supply, d1, d2) = read_powerdown(
+                folder, f"late_{name}_{change}", current)
+            settle, peak, dip = wake_figures(time, input_current, next_stage, PD_LATE_WAKE_US)
+            peaks.append(peak)
+            print(f"{name}A, {label}, RANGE at {change}s: wake {settle:.1f} us, peak {peak:.3f}, "
+                  f"lowest after 90% {dip:.3f}", flush=True)
+            say("late_wake_us", settle)
+            say("late_dip", dip)
+
+    say("pd_idd_na", max(leaks) * 1e9)
+    say("pd_iout_na", max(outputs) * 1e9)
+    say("pd_entry_us", max(entries["100n"], entries["1u"]))
+    say("pd_wake_us", max(wakes["100n"], wakes["1u"]))
+    say("pd_wake_10n_us", wakes["10n"])
+    say("pd_peak", max(peaks))
+
+
 COMMANDS = {"idd": idd, "flat": flat, "span": span, "mismatch": mismatch, "bw": bw, "loop": loop, "function": function,
-            "startup": startup, "range": range_bench}
+            "startup": startup, "range": range_bench, "powerdown": powerdown}
 
 
 def main(argv):

@@ -63,7 +63,7 @@ foreach current 10n 100n 1u 50u
   end
   reset
   tran 0.1u $stop 0 1u
-  wrdata pd_{$current}.dat i(vin) i(vnext) i(vdd) v(xdut.d1) v(xdut.d2)
+  wrdata pd_{$current}.dat i(vin) i(vnext) i(vout) i(vdd) v(xdut.d1) v(xdut.d2)
   echo "entry and wake at $current: done"
 end
 
@@ -81,7 +81,7 @@ foreach direction 0 1
   end
   reset
   tran 0.1u 950u 0 1u
-  wrdata pd_cross_{$direction}.dat i(vin) i(vnext) i(vdd) v(xdut.d1) v(xdut.d2)
+  wrdata pd_cross_{$direction}.dat i(vin) i(vnext) i(vout) i(vdd) v(xdut.d1) v(xdut.d2)
   echo "range $direction at the wake: done"
 end
 
@@ -105,7 +105,7 @@ foreach current 1u 10n
     alterparam change=$change
     reset
     tran 0.1u $stop 0 1u
-    wrdata pd_late_{$current}_{$change}.dat i(vin) i(vnext) i(vdd) v(xdut.d1) v(xdut.d2)
+    wrdata pd_late_{$current}_{$change}.dat i(vin) i(vnext) i(vout) i(vdd) v(xdut.d1) v(xdut.d2)
     echo "RANGE at $change after the wake at 50u, $current: done"
   end
 end
