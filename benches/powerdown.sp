@@ -14,7 +14,7 @@ vc2 p2 0 {b2*vddd}
 vc1 p1 0 {b1*vddd}
 vc0 p0 0 {b0*vddd}
 vrg pr 0 pwl(0 {before*vddd} {change} {before*vddd} {change+1n} {after*vddd})
-vpd pp 0 pwl(0 {start*vddd} {down} {start*vddd} {down+1n} {vddd} {wake} {vddd} {wake+1n} 0)
+vpd pp 0 pwl(0 {start*vddd} {down} {start*vddd} {down+100n} {vddd} {wake} {vddd} {wake+100n} 0)
 r3 p3 code3 1k
 r2 p2 code2 1k
 r1 p1 code1 1k
@@ -22,7 +22,10 @@ r0 p0 code0 1k
 rr pr range 1k
 rp pp pd 1k
 
-* The 1 TOhm shunt and the tolerances are those of the range bench.
+* The 1 TOhm shunt and the tolerances are those of the range bench. PD has
+* 100 ns edges: with 1 ns or 10 ns edges the entry at 10 nA stopped on
+* "timestep too small" at the PD shifter's output, and it ran without the
+* pull-up of the copy cascode gates in churm_dup.
 .option rshunt=1e12 abstol=1e-13 chgtol=1e-16
 iin nin 0 {iin}
 cin nin 0 1p
