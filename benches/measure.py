@@ -564,7 +564,7 @@ def last_outside(time, value, start, end, reference, band):
 
 def wake_figures(time, input_current, next_stage, wake):
     """Settling time of the gain after the wake, the highest next-stage current
-    over its settled value, and the lowest after it first reached 90%."""
+    over its settled value, and the lowest after it first came within 2%."""
     end = time[-1]
     gain = [n / i for n, i in zip(next_stage, input_current)]
     tail = [g for t, g in zip(time, gain) if end - RANGE_STEADY_US <= t]
@@ -578,7 +578,7 @@ def wake_figures(time, input_current, next_stage, wake):
         raise MeasureError(f"settled next-stage current {final:.4g} A is not positive")
     after = [(t, v / final) for t, v in zip(time, next_stage) if t >= wake]
     peak = max(v for t, v in after)
-    reached = [k for k, (t, v) in enumerate(after) if v >= 0.9]
+    reached = [k for k, (t, v) in enumerate(after) if abs(v - 1) <= PD_WAKE_BAND]
     dip = min(v for t, v in after[reached[0]:]) if reached else 0.0
     return settle, peak, dip
 
@@ -618,13 +618,13 @@ def powerdown(folder):
         wakes[name] = settle
         peaks += [entry_peak, wake_peak]
         print(f"{name}A: entry {entry:.2f} us, peak {entry_peak:.3f}; wake {settle:.1f} us, "
-              f"peak {wake_peak:.3f}, lowest after 90% {dip:.3f}", flush=True)
+              f"peak {wake_peak:.3f}, lowest after 2% {dip:.3f}", flush=True)
 
     for direction, label in PD_CROSS:
         time, (input_current, next_stage, output, supply, d1, d2) = read_powerdown(folder, f"cross_{direction}", 1e-6)
         settle, peak, dip = wake_figures(time, input_current, next_stage, PD_WAKE_US)
         peaks.append(peak)
-        print(f"1uA, {label} in power-down: wake {settle:.1f} us, peak {peak:.3f}, lowest after 90% {dip:.3f}",
+        print(f"1uA, {label} in power-down: wake {settle:.1f} us, peak {peak:.3f}, lowest after 2% {dip:.3f}",
               flush=True)
         say("cross_wake_us", settle)
 
@@ -635,7 +635,7 @@ def powerdown(folder):
             settle, peak, dip = wake_figures(time, input_current, next_stage, PD_LATE_WAKE_US)
             peaks.append(peak)
             print(f"{name}A, {label}, RANGE at {change}s: wake {settle:.1f} us, peak {peak:.3f}, "
-                  f"lowest after 90% {dip:.3f}", flush=True)
+                  f"lowest after 2% {dip:.3f}", flush=True)
             say("late_wake_us", settle)
             say("late_dip", dip)
 

@@ -71,6 +71,7 @@ foreach current 10n 100n 1u 50u
 end
 
 * down in one range and awake in the other, 1 uA, code 8
+alterparam iin=1u
 alterparam b2=0
 alterparam b1=0
 alterparam b0=0
