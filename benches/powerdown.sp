@@ -89,8 +89,9 @@ foreach direction 0 1
   echo "range $direction at the wake: done"
 end
 
-* RANGE raised 10, 20 and 50 us after a wake at 50 us (60, 70 and 100 us), plates empty at 1 uA
-* and at 1 V at 10 nA
+* RANGE raised 10, 20 and 50 us after a wake at 50 us (60, 70 and 100 us),
+* plates empty at 1 uA and at 1 V at 10 nA, where the 10 nA copy charges D1
+* and its plate for about 2 ms
 alterparam start=1
 alterparam down=1u
 alterparam wake=50u
@@ -102,7 +103,7 @@ foreach current 1u 10n
   set stop = 450u
   alterparam plate=0
   if $current = 10n
-    set stop = 1250u
+    set stop = 3000u
     alterparam plate=1
   end
   foreach change 60u 70u 100u

@@ -45,19 +45,31 @@ sets a = 0.5 (gain 2) by symmetry.
 | churm_out | output cascodes and the low and high cascode biases |
 
 The top cell `churm` in `cells/churm.spice` only wires the leaves. Its ports,
-in order, are VDD VDDD VSS IIN IOUT CODE3 CODE2 CODE1 CODE0 RANGE.
+in order, are VDD VDDD VSS IIN IOUT CODE3 CODE2 CODE1 CODE0 RANGE PD.
 
 | pin | direction | description |
 |---|---|---|
 | VDD | supply | 2.7 to 3.6 V |
-| VDDD | supply | 1.08 to 1.32 V, level of the code and range pins |
+| VDDD | supply | 1.08 to 1.32 V, level of the code, range and PD pins |
 | VSS | ground | substrate and sources |
 | IIN | input | 10 nA to 50 uA, drawn out of the pin by the source |
 | IOUT | output | gain x IIN, sunk from the next stage's PMOS diode |
 | CODE[3:0] | input | gain rises with code, code 8 gives 2 |
 | RANGE | input | 0 is the low range (10 nA to 1 uA), 1 the high range (1 uA to 50 uA) |
+| PD | input | 1 powers Churm down (leakage only, IOUT off), 0 runs it |
 
-While VDDD is absent the level shifters hold code 8 and the low range.
+While VDDD is absent the level shifters hold code 8, the low range and PD = 0.
+
+In power-down the reference stops and its start node is reset, so PD falling
+restarts it as a VDD ramp does. Every bias output is held off, and with it the
+sinks, the DAC, the VAR drives, the plate buffers and the SH drive. G1, G2, GX,
+D1 and D2 are held at VSS, which also turns off every cascode and the output.
+The duplicator's copies are cut at their cascode gates while the input device
+stays a diode, so the source keeps its compliance. The range switches follow
+RANGE, but a switch closes only once its plate has had time to reach D: after
+power-up, and after a power-down with the switch open, a timer on a 32nd of
+IBS holds it open for about 150 us in the low range at tt, and for less in the
+high range, where IBS is ten times larger.
 
 ## Results
 
