@@ -570,3 +570,36 @@ halves set by the replica diode, where one power law had left tap errors of
 With the model's solver loops, Verilator took about 95 s to build the model
 bench and the logic bench, because it unrolls loops of fixed count. The benches
 build with ``--unroll-count 4``, which gives the same outputs in 8 s.
+
+Power-down
+----------
+
+PD is shifted by a sixth ``churm_ls`` that starts at 0 while VDDD is absent.
+``churm_bias`` pulls pgate to VDD and ngate to VSS, resets the start node and
+opens the injector's source, so PD falling restarts the reference as a VDD
+ramp does. ``churm_sink`` holds D1, D2, G1, G2 and GX at VSS, and
+``churm_dup`` pulls the gates of its copy cascodes to VDD while the input
+device stays a diode. Figures below are from ``signoff sim signoff/churm.toml
+powerdown --corner tt`` on the extracted core.
+
+Holding the reference alone left the bias outputs floating on the diodes of
+the other cells. A floating diode gate decays as C n UT / t, so the supply
+less the input was still 7 nA some 400 us after entry (limit 10 nA at tt)
+and the plate buffers' mirrors charged their plates. The bias outputs, the
+ICTRL diodes (from ``churm_dac``) and the buffer mirrors are now held as
+well, and the supply less the input is 2.27 nA at tt.
+
+The first cut of the copy cut-off stopped the transient on "timestep too
+small" at the PD shifter's output at entry, and the buffer-mirror pull-ups
+did the same at 100 nA. Long pull-ups (1u/20u on the cascode gates, 1u/10u on
+the buffer mirrors) let every case at 100 nA and above run. At 10 nA the
+entry still stopped with 1 ns and 10 ns PD edges, and ran with 100 ns edges
+or with the cascode-gate pull-up removed. The bench drives PD with 100 ns
+edges. The cause was not found.
+
+A range plate that sat on a stopped buffer may be far from D, so a range
+switch now closes only once the lock node has fallen from VDD to an
+inverter threshold on a 32nd of IBS. The timer starts at VDD with the supply
+and is set again in power-down while the switch is open. With RANGE high the
+switch stays closed through power-down and its plate follows D. The range
+bench is unchanged at tt (peak 1.313, 3 errors, supply return 62.3 us).
