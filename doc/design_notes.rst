@@ -589,13 +589,13 @@ and the plate buffers' mirrors charged their plates. The bias outputs, the
 ICTRL diodes (from ``churm_dac``) and the buffer mirrors are now held as
 well, and the supply less the input is 2.27 nA at tt.
 
-The first cut of the copy cut-off stopped the transient on "timestep too
-small" at the PD shifter's output at entry, and the buffer-mirror pull-ups
-did the same at 100 nA. Long pull-ups (1u/20u on the cascode gates, 1u/10u on
-the buffer mirrors) let every case at 100 nA and above run. At 10 nA the
-entry still stopped with 1 ns and 10 ns PD edges, and ran with 100 ns edges
-or with the cascode-gate pull-up removed. The bench drives PD with 100 ns
-edges. The cause was not found.
+With the buffer-mirror pull-ups at 1u/0.4u, the entry at 100 nA stopped on
+"timestep too small" at the PD shifter's output. At 1u/10u it ran. The
+cascode-gate pull-up of the duplicator is 1u/20u, so that the few
+nanoseconds in which it overlaps the pass switch put little charge on the
+input pin. At 10 nA the entry still stopped with 1 ns and 10 ns PD edges,
+and ran with 100 ns edges or with the cascode-gate pull-up removed. The bench
+drives PD with 100 ns edges. The cause was not found.
 
 A range plate that sat on a stopped buffer may be far from D, so a range
 switch now closes only once the lock node has fallen from VDD to an
