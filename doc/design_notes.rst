@@ -603,3 +603,10 @@ inverter threshold on a 32nd of IBS. The timer starts at VDD with the supply
 and is set again in power-down while the switch is open. With RANGE high the
 switch stays closed through power-down and its plate follows D. The range
 bench is unchanged at tt (peak 1.313, 3 errors, supply return 62.3 us).
+
+At tt the bench gives 2.27 nA of supply less input and 0.23 nA in the next
+stage in power-down, an entry within 1.26 us, a wake within 42.9 us (378.6 us
+at 10 nA, without a pre-charge of D1 and D2, which was not tried) and a
+highest next-stage current of 1.33 times its settled value. With RANGE raised
+10, 20 and 50 us after a wake at 1 uA with empty plates, the output stays
+above 0.95 of its settled value once it has come within 2% of it.
