@@ -730,3 +730,43 @@ source SH with its drive, and the ramped adders of ``churm_bias``. The
 low-range idle current at the crossings reads 4.14, 4.80 and 4.06 uA (ss,
 2.7 V, 125 C; ff, 2.7 V, 125 C; ff with wcs passives), against 4.08, 4.87
 and 4.12 uA before.
+
+Power-down
+----------
+
+PD is shifted by a sixth ``churm_ls`` that starts at 0 while VDDD is absent.
+``churm_bias`` pulls pgate to VDD and ngate to VSS, resets the start node and
+opens the injector's source, so PD falling restarts the reference as a VDD
+ramp does. ``churm_sink`` holds D1, D2, G1, G2 and GX at VSS, and
+``churm_dup`` pulls the gates of its copy cascodes to VDD while the input
+device stays a diode. Figures below are from ``signoff sim signoff/churm.toml
+powerdown --corner tt`` on the extracted core.
+
+Holding the reference alone left the bias outputs floating on the diodes of
+the other cells. A floating diode gate decays as C n UT / t, so the supply
+less the input was still 7 nA some 400 us after entry (limit 10 nA at tt)
+and the plate buffers' mirrors charged their plates. The bias outputs, the
+ICTRL diodes (from ``churm_dac``) and the buffer mirrors are now held as
+well, and the supply less the input is 2.27 nA at tt.
+
+With the buffer-mirror pull-ups at 1u/0.4u, the entry at 100 nA stopped on
+"timestep too small" at the PD shifter's output. At 1u/10u it ran. The
+cascode-gate pull-up of the duplicator is 1u/20u, so that the few
+nanoseconds in which it overlaps the pass switch put little charge on the
+input pin. At 10 nA the entry still stopped with 1 ns and 10 ns PD edges,
+and ran with 100 ns edges or with the cascode-gate pull-up removed. The bench
+drives PD with 100 ns edges. The cause was not found.
+
+A range plate that sat on a stopped buffer may be far from D, so a range
+switch now closes only once the lock node has fallen from VDD to an
+inverter threshold on a 32nd of IBS. The timer starts at VDD with the supply
+and is set again in power-down while the switch is open. With RANGE high the
+switch stays closed through power-down and its plate follows D. The range
+bench is unchanged at tt (peak 1.313, 3 errors, supply return 62.3 us).
+
+At tt the bench gives 2.27 nA of supply less input and 0.23 nA in the next
+stage in power-down, an entry within 1.26 us, a wake within 42.9 us (378.6 us
+at 10 nA, without a pre-charge of D1 and D2, which was not tried) and a
+highest next-stage current of 1.33 times its settled value. With RANGE raised
+10, 20 and 50 us after a wake at 1 uA with empty plates, the output stays
+above 0.95 of its settled value once it has come within 2% of it.
