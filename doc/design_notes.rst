@@ -570,3 +570,57 @@ halves set by the replica diode, where one power law had left tap errors of
 With the model's solver loops, Verilator took about 95 s to build the model
 bench and the logic bench, because it unrolls loops of fixed count. The benches
 build with ``--unroll-count 4``, which gives the same outputs in 8 s.
+
+VAR gate drive mismatch and current
+-----------------------------------
+
+With 200 samples at slow_cold the gain sigma read 2.73% (aim 2.4% or less),
+and ``churm_varctl`` drew about 0.42 uA per instance in the low range beyond
+ICTRL and Ib. Each device's share was found by a 1 mV gate offset on one
+instance at a time at the nominal operating point, weighted by its sigma(VT).
+This gave 1.86% for the two drives against about 1.9% from the runs with
+``mm_ok=0``. The follower-current sink (0.56% each), the gate diode (0.54%),
+the ICTRL copy into the gate diode (0.53%) and the replica pair (0.30% each)
+led. Note that an offset placed in the subcircuit itself moves both VARs
+together and leaves the gain unchanged, so the trial copy must replace one
+instance only.
+
+The gate diode is now two VAR halves in series at ICTRL/2. It sets the same
+VGS as one half at ICTRL, with twice the area, and the sink at B carries only
+half of ICTRL, so the B error from the copies falls by half. The replica pair
+went from 40/20 to 160/5, at the same area and gate load on MID, so it moved
+from moderate into weak inversion and a current error moves B less. The ICTRL
+units are 10/40, closer to moderate inversion, where a VT offset moves the
+copy's current less. The follower-current sink is 160/12 (1920 um^2). The
+block share is now 1.15% for both drives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+     - bench
+   * - mismatch_sigma, 200 samples, slow_cold
+     - 2.73%
+     - 2.25%
+     - ``signoff sim signoff/churm.toml mismatch --corner slow_cold --samples 200``
+   * - bw_high, slow_cold
+     - 693 kHz
+     - 709 kHz
+     - ``signoff sim signoff/churm.toml bw --corner slow_cold``
+   * - loop_stability, slow_cold
+     - 55.5 deg
+     - 55.6 deg
+     - ``signoff sim signoff/churm.toml loop --corner slow_cold``
+   * - idd_low, tt
+     - 3.63 uA
+     - 3.42 uA
+     - ``signoff sim signoff/churm.toml idd --corner tt``
+   * - idd_high, tt
+     - 35.8 uA
+     - 33.7 uA
+     - ``signoff sim signoff/churm.toml idd --corner tt``
+
+The gate of each VAR is now charged at power-up by ICTRL/2 into about a third
+more gate area than before.
