@@ -623,4 +623,10 @@ block share is now 1.15% for both drives.
      - ``signoff sim signoff/churm.toml idd --corner tt``
 
 The gate of each VAR is now charged at power-up by ICTRL/2 into about a third
-more gate area than before.
+more gate area than before, so the start-up at slow_cold settles in 119.3 us
+against 101.4 us (limit 200 us, ``signoff sim signoff/churm.toml startup
+--corner slow_cold``), with a gain of 2.013 at the end. At slow_cold the span
+rows read 1.001 and 3.755 in the low range and 1.009 and 3.636 in the high
+range with no reversal, and flat_low_codes reads 3.21%. The other corners
+were not run for this change, and flat_low at fast_hot, where node B sits
+near 0.1 V at 10 nA, must be checked again.
