@@ -1,13 +1,13 @@
 # Churm
 
-BENCHES := flat span mismatch bw idd function range loop startup
+BENCHES := flat span mismatch bw idd function range powerdown loop startup
 CONFIG := signoff/churm.toml
 COSIM := build/cosim/churm_ctrl.vvp
 JOBS ?= 4
 MODEL_PARAMS ?= build/signoff/churm.sim.logic/spec/logic/tt/churm_model_params.svh
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sim test check cosim datasheet schematic layout layout-png rules crossings logic flow model-sweep kit-wide-metal
+.PHONY: all sim test check cosim datasheet schematic layout layout-png rules crossings logic flow model-sweep kit-wide-metal mismatch-long
 
 all:
 	@echo "Churm is hand-written SPICE; make cosim builds the control register for the function bench, and make sim or make check runs the benches."
@@ -78,3 +78,9 @@ model-sweep: layout
 # the kit's own deck on the wide TopMetal2 cases of tests/cases
 kit-wide-metal:
 	python3 scripts/kit_wide_metal.py
+
+# the mismatch bench with 200 fixed-seed samples at the three corners, outside CI
+mismatch-long: layout cosim
+	for corner in slow_cold tt fast_hot; do \
+	  signoff sim $(CONFIG) mismatch --corner $$corner --samples 200 -j $(JOBS) --out build/mismatch_long/$$corner || exit 1; \
+	done

@@ -647,8 +647,45 @@ def powerdown(folder):
     say("pd_peak", max(peaks))
 
 
+# retention bench: VDDD falls from 600 us to 610 us; the state before the drop
+# is read over 580 to 600 us and 1 ms after it over 1600 to 1620 us
+RETENTION_BEFORE_US = (580, 600)
+RETENTION_AFTER_US = (1600, 1620)
+
+
+def retention(folder):
+    figures = {}
+    for state in ("0", "1"):
+        rows = read_table(os.path.join(folder, f"retention_{state}.dat"), 4)
+        check_currents([10e-6], [rows[-1][1]])
+        time = [row[0] * 1e6 for row in rows]
+        readings = []
+        for start, end in (RETENTION_BEFORE_US, RETENTION_AFTER_US):
+            pin = window_mean(time, [row[1] for row in rows], start, end)
+            next_stage = window_mean(time, [row[2] for row in rows], start, end)
+            supply = -window_mean(time, [row[3] for row in rows], start, end) - pin
+            readings.append((next_stage / pin, supply, next_stage))
+        (gain_on, supply_on, _), (gain_off, supply_off, next_off) = readings
+        print(f"case with PD at {state}: gain {gain_on:.4f} before, {gain_off:.4f} 1 ms after VDDD fell; "
+              f"supply less input {supply_on * 1e6:.4g} uA before, {supply_off * 1e6:.4g} uA after", flush=True)
+        figures[state] = (gain_on, gain_off, supply_on, supply_off, next_off)
+
+    # running: the gain and the supply current hold their values
+    gain_on, gain_off, supply_on, supply_off, _ = figures["0"]
+    if gain_on <= 0 or supply_on <= 0:
+        raise MeasureError(f"PD = 0: gain {gain_on:.4g} and supply {supply_on:.4g} A before the drop")
+    say("gain_before", gain_on)
+    say("gain_after", gain_off)
+    say("shift_pct", 100 * max(abs(gain_off / gain_on - 1), abs(supply_off / supply_on - 1)))
+
+    # powered down: the supply and the next stage stay at their leakage
+    _, _, _, supply_off, next_off = figures["1"]
+    say("pd_idd_na", supply_off * 1e9)
+    say("pd_next_na", next_off * 1e9)
+
+
 COMMANDS = {"idd": idd, "flat": flat, "span": span, "mismatch": mismatch, "bw": bw, "loop": loop, "function": function,
-            "startup": startup, "range": range_bench, "powerdown": powerdown}
+            "startup": startup, "range": range_bench, "powerdown": powerdown, "retention": retention}
 
 
 def main(argv):

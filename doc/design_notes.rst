@@ -830,3 +830,4 @@ rows read 1.001 and 3.755 in the low range and 1.009 and 3.636 in the high
 range with no reversal, and flat_low_codes reads 3.21%. The other corners
 were not run for this change, and flat_low at fast_hot, where node B sits
 near 0.1 V at 10 nA, must be checked again.
+

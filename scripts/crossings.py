@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 CONFIG = os.path.join("crossings", "churm_crossings.toml")
-BENCHES = ["flat", "span", "mismatch", "bw", "idd", "function", "range", "loop", "startup"]
+BENCHES = ["flat", "span", "mismatch", "bw", "idd", "function", "range", "powerdown", "loop", "startup"]
 CROSSINGS = [
     ("ss_hot_low", "ss, 2.7 V, 125 C"),
     ("ff_hot_low", "ff, 2.7 V, 125 C"),
