@@ -81,6 +81,8 @@ kit-wide-metal:
 
 # the mismatch bench with 200 fixed-seed samples at the three corners, outside CI
 mismatch-long: layout cosim
+	failed=0; \
 	for corner in slow_cold tt fast_hot; do \
-	  signoff sim $(CONFIG) mismatch --corner $$corner --samples 200 -j $(JOBS) --out build/mismatch_long/$$corner || exit 1; \
-	done
+	  signoff sim $(CONFIG) mismatch --corner $$corner --samples 200 -j $(JOBS) --out build/mismatch_long/$$corner || failed=1; \
+	done; \
+	exit $$failed

@@ -70,10 +70,16 @@ Pins
    * - RANGE
      - input
      - 0 selects the low range, 1 the high range
+   * - PD
+     - input
+     - 1 powers Churm down (leakage only, IOUT off), 0 runs it
 
 The subcircuit ``churm`` in ``cells/churm.spice`` has the port order
-VDD VDDD VSS IIN IOUT CODE3 CODE2 CODE1 CODE0 RANGE. While VDDD is absent the
-level shifters hold code 8 and the low range.
+VDD VDDD VSS IIN IOUT CODE3 CODE2 CODE1 CODE0 RANGE PD. When VDD comes up
+without VDDD, the level shifters start in code 8, the low range and PD = 0,
+so Churm runs from VDD alone. When VDDD drops after VDD is up, each shifter
+keeps the last state that was written, so write the state that you want
+while the chip sleeps (PD = 1, for example) before you drop VDDD.
 
 Operating conditions
 --------------------
@@ -280,18 +286,74 @@ DAC and sink currents follow over some 40 us. At code 15 the tap follows the
 DAC current itself, and the output is still 4.6 to 6% off its settled value
 20 us after that change; this is listed as open.
 
+Power-down
+----------
+
+Set PD to 1 to power Churm down. The reference and every bias stop, D1, D2,
+G1, G2 and GX are held at VSS, and the duplicator's copies are cut, so Churm
+draws only leakage and IOUT is off. The input device stays a diode, so your
+reference source keeps its compliance and you can leave it on. Set PD to 0
+to wake Churm. The reference restarts as at power-up, and the gain is within
+2% of its settled value in the times below. The range switches follow RANGE
+in power-down too. After a power-down with the low range, a range switch
+closes only once its plate has had time to reach D (about 150 us at tt in
+the low range), so you can raise RANGE right after a wake.
+
+The figures are the worst over the three corners from the powerdown and
+retention benches of ``signoff run signoff/churm.toml`` with the cells of
+commit 9793096 (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - worst
+     - limit
+   * - supply current in power-down, less the input
+     - 2.26 nA
+     - 52.5 nA (fast_hot)
+     - 10 nA at tt, 200 nA elsewhere
+   * - next stage's current in power-down
+     - 0.23 nA
+     - 1.71 nA (fast_hot)
+     - 1 nA at tt, 5 nA elsewhere
+   * - entry, IOUT below 1% of its value, 100 nA and 1 uA
+     - 1.26 us
+     - 1.86 us (fast_hot)
+     - 20 us
+   * - wake, gain within 2%, 100 nA and 1 uA
+     - 58.8 us
+     - 88.9 us (slow_cold)
+     - 200 us
+   * - wake at 10 nA
+     - 379 us
+     - 507 us (slow_cold)
+     - 1 ms
+   * - highest next-stage current over settled, entry and wake
+     - 1.33
+     - 1.48 (slow_cold)
+     - 1.5
+
+At 10 nA the wake is bound by slew, because only the 10 nA copy charges the
+drain capacitance of each loop. If VDDD drops while Churm runs or sleeps, the
+level shifters keep the last written state, and the retention bench reads
+the same gain (within 0.0002%) and the same supply current 1 ms after VDDD
+fell, or the power-down leakage if PD was 1 (48.7 nA at fast_hot).
+
 Real-number model
 -----------------
 
 ``model/churm_model.sv`` (module ``churm_model``: IIN and IOUT as reals in
-amperes, CODE[3:0], RANGE) gives IOUT from the circuit's equations: the
+amperes, CODE[3:0], RANGE, PD) gives IOUT from the circuit's equations: the
 duplicator's copy ratio, each diode's gate voltage from an EKV channel in each
 segment, the DAC's split and each VAR's conductance law, which set the tap a,
 VG3 = (1 - a) VG1 + a VG2, and M3's current with its off-current floor. You
 must compile it with ``churm_model_params.svh`` on the include path. That file
 is written by ``benches/model_fit.py`` from block simulations at the corner
 that you need, and it is never committed. The model is static and has no
-dynamics, so it gives no bandwidth, start-up or range-change behaviour.
+dynamics, so it gives no bandwidth, start-up, range-change or wake behaviour.
+While PD is 1 it gives IOUT = 0 and leaves out the leakage.
 
 Layout
 ------

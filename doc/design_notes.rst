@@ -260,6 +260,8 @@ the gate diode (0.8%) lead. Doubling the follower-current sink halved bw_high
 at slow_cold (292 kHz, limit 500 kHz), because the replica loop then lags the
 middle node, so it was put back. The margin could not be widened without
 giving up the bandwidth. The row holds at 2.32% worst in the CI run.
+The section VAR gate drive mismatch and current below widens it later
+without giving up bw_high.
 
 The two ranges follow different gain laws
 -----------------------------------------
@@ -831,3 +833,16 @@ range with no reversal, and flat_low_codes reads 3.21%. The other corners
 were not run for this change, and flat_low at fast_hot, where node B sits
 near 0.1 V at 10 nA, must be checked again.
 
+
+Operating point failed at two mismatch samples
+----------------------------------------------
+
+``make mismatch-long`` with the cells of commit 9793096 gave 2.11% at
+slow_cold on 200 samples (aim 2.4%). At tt, samples 34 and 177 failed their
+operating point: ngspice fell back to a transient operating point, which the
+mismatch bench refuses, so signoff gives no 200-sample figure there. The
+other 198 samples give 1.66% (mean 2.009), read from their post logs by a
+short script outside the project. The cause was not traced, and the case is
+in the pending list. The 30-sample row of CI was not affected at any corner.
+The make target first stopped at the failing corner. It now runs all three
+corners and fails at the end.

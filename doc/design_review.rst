@@ -167,9 +167,9 @@ R15, R16, R18, R20, R21 and R24 are repaired below. Results are from
 41ed881 (churm_core from its extracted layout, the other cells from their
 schematic) unless the entry names another run, and give the worst of the
 three corners. R17, R19, R22, R23, R25 and R26 belong to the power-down mode
-and to the margins of mismatch and sleep current. They are not built yet, and
-the pending list holds them (``powerdown``, ``margin_mismatch_200``,
-``margin_idd_low_corners``).
+and to the margins of mismatch and sleep current. Their results are from
+``signoff run signoff/churm.toml`` with the cells and benches of commit
+9793096, the first with the PD pin, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -266,6 +266,77 @@ the pending list holds them (``powerdown``, ``margin_mismatch_200``,
        scales M1H, M2H and M3H by one factor.
      - The range bench above, at codes 0, 8 and 15 (codes 4 and 12 are not
        run): peak 1.43 or less, and no dip below 0.5 at any corner.
+   * - R17
+     - The mismatch row holds by less than CI shows: 200 samples give 2.73%
+       at slow_cold, 2.14% at tt and 1.60% at fast_hot, against 2.32%,
+       1.81% and 1.34% from CI's 30 samples.
+     - moderate
+     - In ``churm_varctl`` the gate diode is two VAR halves in series at half
+       of ICTRL, the replica pair moved into weak inversion at the same area,
+       the ICTRL copies are longer units and the follower-current sink is
+       longer (design notes, section VAR gate drive mismatch and current).
+       ``make mismatch-long`` runs 200 samples at the three corners outside
+       CI.
+     - ``make mismatch-long`` (commit 9793096): MMLONG.
+       ``mismatch_sigma`` (30 samples): 2.22% (slow_cold). ``bw_high``:
+       631 kHz (fast_hot).
+   * - R19
+     - The sleep current has little margin: idd_low 3.58 uA at tt, above
+       4 uA at three crossings (up to 4.87 uA).
+     - moderate
+     - The VAR gate drive's cut (R17) takes 0.21 uA off at tt. Row
+       ``idd_low_corners`` holds 4 uA at slow_cold and fast_hot.
+     - ``idd_low``: 3.42 uA (tt). ``idd_low_corners``: 2.44 uA (slow_cold),
+       4.68 uA at fast_hot, not met; in the pending list.
+   * - R22
+     - Power-down that holds only G1, G2 and GX leaves D1 near its running
+       voltage, so the followers draw microamps to half a milliamp, and at
+       fast_hot a cascode gate at D1 keeps M3H's off current flowing into
+       IOUT.
+     - serious
+     - PD stops the reference and resets its start-up, holds every bias
+       output off, and ``churm_sink`` holds D1, D2, G1, G2 and GX at VSS.
+       The duplicator's copy cascodes are cut from the input pin while the
+       input device stays a diode. The planted fault
+       ``pd_d1_hold_missing.patch`` leaves the D1 hold out.
+     - ``pd_idd``: 2.26 nA (tt, limit 10 nA); ``pd_idd_corners``: 52.5 nA
+       (fast_hot, limit 200 nA). ``pd_iout``: 0.23 nA (tt, limit 1 nA);
+       ``pd_iout_corners``: 1.71 nA (fast_hot, limit 5 nA). V(D1) and V(D2)
+       read 0.03 mV or less in power-down. ``pd_entry``: 1.86 us (fast_hot).
+       FAULTRESULT
+   * - R23
+     - Waking at 10 nA is slew bound, 180 to 520 us before the loop settles.
+     - serious
+     - The wake limit is 200 us at 100 nA and 1 uA and 1 ms at 10 nA. A timed
+       pre-charge of D1 and D2 was not tried.
+     - ``pd_wake``: 88.9 us (slow_cold). ``pd_wake_10n``: 506.8 us
+       (slow_cold), 378.6 us (tt). ``pd_peak``: 1.48 (slow_cold, entry at
+       10 nA; limit 1.5).
+   * - R25
+     - A range plate that lost its charge in power-down repeats R8 when RANGE
+       rises soon after wake (slow_cold, 1 uA, 20 us after wake: IOUT
+       collapses for about 18 us).
+     - serious
+     - A lock-out timer in ``churm_sink`` keeps a range switch open until its
+       plate has had time to reach D: a capacitor discharged by a 32nd of
+       IBS, armed at power-up and by power-down while the switch is open.
+     - The powerdown bench raises RANGE 10, 20 and 50 us after a wake at
+       1 uA with empty plates: settled within 2% 28 to 75 us after the wake,
+       never below 0.98 of the settled value afterwards, peak 1.41 at most,
+       at every corner. With plates at 1 V at 10 nA the same cases settle in
+       0.58 to 1.85 ms, because the 10 nA copy charges 20 pF; no row judges
+       them.
+   * - R26
+     - Dropping VDDD keeps the last state, not code 8 and the low range.
+     - serious
+     - The retention is kept and stated in the README and datasheet: the
+       chip writes its sleep state before dropping VDDD. The retention bench
+       settles at code 15 in the high range at 10 uA with PD at 0 and at 1,
+       ramps VDDD to 0 in 10 us and reads gain and supply current 1 ms
+       later.
+     - ``retention_shift``: 0.0002% or less at every corner (limit 1%).
+       ``retention_pd_idd``: 0.21 nA (tt); ``retention_pd_idd_corners``:
+       48.7 nA (fast_hot).
 
 Changes from the plan
 ---------------------

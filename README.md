@@ -28,21 +28,21 @@ sets a = 0.5 (gain 2) by symmetry.
                                 |             churm_core             |
                                 +------------------------------------+
                                   ^ VR1, VR2              ^ sinks and Cd at D1, D2
- CODE[3:0], RANGE -> churm_ls -> churm_dac -> churm_varctl     churm_sink
+ CODE[3:0], RANGE, PD -> churm_ls -> churm_dac -> churm_varctl churm_sink
                                   ^ IBD, IBV1, IBV2             ^ IBS, VCASL
-                                  +------- churm_bias ----------+  (reference, start-up, RANGE scaling)
+                                  +------- churm_bias ----------+  (reference, start-up, RANGE scaling, power-down)
 ```
 
 | cell | contents |
 |---|---|
-| churm_bias | weak-inversion beta multiplier with an rppd resistor, its start-up, PMOS current outputs scaled by 10 in the high range through adders that come in and leave on ramped switch gates, the fixed bias IBR of the SH drive, and GO, which marks the end of the VAR drive fade |
-| churm_dup | PMOS input diode and two copies with self-biased cascodes |
+| churm_bias | weak-inversion beta multiplier with an rppd resistor, its start-up, PMOS current outputs scaled by 10 in the high range through adders that come in and leave on ramped switch gates, the fixed bias IBR of the SH drive, and GO, which marks the end of the VAR drive fade; PD stops the reference, resets its start-up and holds every output off |
+| churm_dup | PMOS input diode and two copies with self-biased cascodes, whose cascode gates are cut from the input pin in power-down |
 | churm_core | M1, M2 and M3 in a low-range and a high-range segment, their loop cascodes, followers M4 and M5, and the VAR halves; the three high segments share one source node SH, which joins them and takes them out by one common factor |
-| churm_sink | follower sinks and the compensation at D1 and D2, 16 pF more each in the high range |
-| churm_varctl | gate drive of one VAR from its own middle node |
-| churm_dac | 4-bit binary split of 16 unit currents, ICTRL2 = code x Iu |
-| churm_ls | VDDD-to-VDD level shifter, idle state set by a strap while VDDD is absent |
-| churm_out | output cascodes (the high one widened by a switched part for code 15) and the SH drive: a ramp and a flipped follower that bring SH from about 0.1 V to VSS when RANGE rises and back once GO rises after RANGE falls |
+| churm_sink | follower sinks and the compensation at D1 and D2, 16 pF more each in the high range, with a lock-out that keeps a range switch open until its plate has had time to reach D, and the power-down holds of D1, D2, G1, G2 and GX |
+| churm_varctl | gate drive of one VAR from its own middle node, with its gate diode as two VAR halves in series at half of ICTRL |
+| churm_dac | 4-bit binary split of 16 unit currents, ICTRL2 = code x Iu, held off in power-down |
+| churm_ls | VDDD-to-VDD level shifter, six instances, idle state set by a strap while VDDD is absent |
+| churm_out | output cascodes (the high one widened for code 15) and the SH drive: a ramp and a flipped follower that bring SH from about 0.1 V to VSS when RANGE rises and back once GO rises after RANGE falls |
 
 The top cell `churm` in `cells/churm.spice` only wires the leaves. Its ports,
 in order, are VDD VDDD VSS IIN IOUT CODE3 CODE2 CODE1 CODE0 RANGE PD.
@@ -72,9 +72,12 @@ IBS holds it open for about 150 us in the low range at tt, and for less in the
 high range, where IBS is ten times larger.
 
 If VDDD falls after VDD is up, each level shifter keeps its last state on
-VDD, so the gain does not move. The deck `benches/retention.sp` settles at
-code 15 in the high range, ramps VDDD to 0 in 10 us and reads the gain and
-the supply current 1 ms later. It is not yet a bench of the configuration.
+VDD, so the gain does not move. Only a VDD power-up without VDDD gives code
+8, the low range and PD = 0. The chip must therefore write the state that it
+wants while asleep (PD = 1, for example) before it drops VDDD. The retention
+bench (`benches/retention.sp`) settles at code 15 in the high range at 10 uA,
+with PD at 0 and at 1, ramps VDDD to 0 in 10 us and reads the gain and the
+supply current 1 ms later.
 
 ## Results
 
@@ -167,6 +170,33 @@ between 0.5 and 1.5 times its settled value, and the low range is back at its
 own supply current within 100 us. The exit from the high range at code 15 is
 still 4.6 to 6.0% off its settled value 20 us after the change; it is on the
 pending list.
+
+## Power-down
+
+PD = 1 stops the reference and every bias, holds D1, D2, G1, G2 and GX at
+VSS and cuts the duplicator's copies, so Churm draws only leakage and IOUT is
+off, while the input device stays a diode for the user's source. PD = 0
+restarts the reference as a VDD ramp does. The powerdown bench
+(`benches/powerdown.sp`) enters power-down from 10 nA and 100 nA in the low
+range and from 1 uA and 50 uA at code 15 in the high range, wakes, changes
+the range during power-down both ways, and raises RANGE 10, 20 and 50 us
+after a wake with empty plates. It drives PD with 100 ns edges, because with
+1 ns and 10 ns edges the entry at 10 nA stopped on "timestep too small"
+(design notes, section Power-down). The figures below are the worst over the
+three corners of `signoff run signoff/churm.toml` with the cells of commit
+9793096, extracted core.
+
+| row | limit | worst | corner |
+|---|---|---|---|
+| pd_idd / pd_idd_corners: VDD current in power-down less the input | 10 nA at tt / 200 nA at slow_cold and fast_hot | 2.26 nA / 52.5 nA | tt / fast_hot |
+| pd_iout / pd_iout_corners: next stage's current in power-down | 1 nA at tt / 5 nA elsewhere | 0.23 nA / 1.71 nA | tt / fast_hot |
+| pd_entry: PD rising until IOUT is below 1% of its value, 100 nA and 1 uA | at most 20 us | 1.86 us | fast_hot |
+| pd_wake: PD falling until the gain stays within 2%, 100 nA and 1 uA | at most 200 us | 88.9 us | slow_cold |
+| pd_wake_10n: the same at 10 nA | at most 1 ms | 507 us | slow_cold |
+| pd_peak: highest next-stage current over settled, after entry and wake | at most 1.5 | 1.48 | slow_cold |
+| retention_shift: gain and supply change 1 ms after VDDD fell, running | at most 1% | 0.0002% | fast_hot |
+| retention_pd_idd / retention_pd_idd_corners: supply 1 ms after VDDD fell, written to power-down | 10 nA at tt / 200 nA elsewhere | 0.21 nA / 48.7 nA | tt / fast_hot |
+| idd_low_corners: idd_low at slow_cold and fast_hot | at most 4 uA | 4.68 uA, not met (pending) | fast_hot |
 
 ## Control register and the function bench
 
@@ -293,6 +323,7 @@ Each is a patch in `tests/faults/` that signoff applies to a copy, with a
 | `dac_bits_swapped.patch` | code bits 2 and 1 wired to the DAC in swapped order | span_low_monotonic |
 | `dup_copy_width.patch` | the I2 copy of the duplicator drawn 20 um wide instead of 25 um, which moves the model's fitted copy ratio to 0.8 | logic_bench (the model's gain at code 8 leaves 1.9 to 2.1) |
 | `ctrl_reset_code.patch` | the register resets to code 7 | logic_bench |
+| `pd_d1_hold_missing.patch` | the power-down hold of D1 left out, so the follower M4 conducts in power-down | pd_idd |
 | `core_centroid_order.patch` | the common-centroid order of the drawn core with an M1 unit where an M3 unit belongs (`signoff/churm_core.toml`) | lvs |
 
 ## Layout
@@ -333,6 +364,7 @@ means that every failure is on the pending list.
 | `make schematic` | runs every bench on the schematic of every cell at the three corners, for the datasheet (after `make layout` and `make cosim`, which the configuration reads) |
 | `make datasheet` | writes the datasheet's tables and plots from the last `signoff run` (its model fit included) and `make schematic` (needs matplotlib) |
 | `make crossings` | runs every bench once at the crossings of the corners and writes `doc/crossings.rst` |
+| `make mismatch-long` | runs the mismatch bench with 200 fixed-seed samples at the three corners into `build/mismatch_long`, outside CI (`JOBS=` the parallel runs) |
 | `make kit-wide-metal` | runs the kit's KLayout deck (topmetal2 table, recommended rules on) on the wide TopMetal2 cases of `tests/cases/kit_wide_metal.json` and compares with what they record |
 
 `.ci/run` installs what the checks use (make from Debian, pytest, klayout,
