@@ -695,3 +695,30 @@ def test_unknown_command_is_refused():
 def test_missing_data_exits_nonzero(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "bw"]) == 1
+
+
+# retention bench
+
+def write_retention(folder, state, gain, supply_after, supply_before=3e-6):
+    # 0.5 us steps to 1620 us; columns: time, input, next stage, -VDD current
+    lines = []
+    for k in range(3241):
+        time = k * 0.5e-6
+        supply = supply_before if time < 605e-6 else supply_after
+        lines.append(f"{time:.6e} 1e-05 {gain * 1e-5:.6e} {-(supply + 1e-5):.6e}")
+    write(folder / f"retention_{state}.dat", lines)
+
+
+def test_retention_reads_shift_and_leakage(tmp_path, capsys):
+    write_retention(tmp_path, "0", 3.6, 3.03e-6, 3e-6)
+    write_retention(tmp_path, "1", 0.0, 2e-9, 2e-9)
+    measure.retention(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "shift_pct = 1" in out
+    assert "pd_idd_na = 2" in out
+
+
+def test_retention_missing_case_fails(tmp_path):
+    write_retention(tmp_path, "0", 3.6, 3e-6)
+    with pytest.raises(MeasureError, match="missing"):
+        measure.retention(str(tmp_path))
