@@ -277,7 +277,10 @@ and to the margins of mismatch and sleep current. Their results are from
        longer (design notes, section VAR gate drive mismatch and current).
        ``make mismatch-long`` runs 200 samples at the three corners outside
        CI.
-     - ``make mismatch-long`` (commit 9793096): MMLONG.
+     - ``make mismatch-long`` (commit 9793096): 2.11% at slow_cold (aim
+       2.4%) and 1.23% at fast_hot on 200 samples. At tt two samples failed
+       their operating point, so no 200-sample figure is given there (pending
+       list); the other 198 give 1.66%.
        ``mismatch_sigma`` (30 samples): 2.22% (slow_cold). ``bw_high``:
        631 kHz (fast_hot).
    * - R19
@@ -303,7 +306,7 @@ and to the margins of mismatch and sleep current. Their results are from
        (fast_hot, limit 200 nA). ``pd_iout``: 0.23 nA (tt, limit 1 nA);
        ``pd_iout_corners``: 1.71 nA (fast_hot, limit 5 nA). V(D1) and V(D2)
        read 0.03 mV or less in power-down. ``pd_entry``: 1.86 us (fast_hot).
-       FAULTRESULT
+       The planted fault makes pd_idd fail (faults of the same run).
    * - R23
      - Waking at 10 nA is slew bound, 180 to 520 us before the loop settles.
      - serious

@@ -198,6 +198,12 @@ three corners of `signoff run signoff/churm.toml` with the cells of commit
 | retention_pd_idd / retention_pd_idd_corners: supply 1 ms after VDDD fell, written to power-down | 10 nA at tt / 200 nA elsewhere | 0.21 nA / 48.7 nA | tt / fast_hot |
 | idd_low_corners: idd_low at slow_cold and fast_hot | at most 4 uA | 4.68 uA, not met (pending) | fast_hot |
 
+`make mismatch-long` gave a gain sigma of 2.11% at slow_cold and 1.23% at
+fast_hot on 200 fixed-seed samples with the cells of commit 9793096
+(extracted core), against the aim of 2.4% at slow_cold. At tt two of the 200
+samples failed their operating point, so signoff gives no figure there; the
+other 198 give 1.66%. CI keeps the 30-sample row mismatch_sigma.
+
 ## Control register and the function bench
 
 The control register `rtl/churm_ctrl.sv` holds CODE, RANGE and PD for the
