@@ -387,10 +387,11 @@ file reader, their deck text and the documents).
 `signoff/pending` lists what is not met or not built, and CI prints it.
 Every row of the specification is met. The list holds:
 
-- one row of the project's own that is not met: range_change_errors, the exit
-  from the high range at code 15, 4.6 to 6.0% off its settled value 20 us
-  later against 2%, after three recorded attempts (design notes, section
-  Range changes at every code);
+- two rows of the project's own that are not met: range_change_errors, the
+  exit from the high range at code 15, 4.6 to 6.0% off its settled value
+  20 us later against 2%, after three recorded attempts (design notes,
+  section Range changes at every code), and idd_low_corners, 4.68 uA at
+  fast_hot against 4 uA;
 - the kit's Magic extraction counting poly capacitance over transistor gates,
   which makes the extracted core pessimistic (a 'tool:' row);
 - the kit's wide-metal rule TM2.bR, which on the project's own cases (`make
@@ -399,13 +400,19 @@ Every row of the specification is met. The list holds:
   over 100 um, so the project's own script measures the rule;
 - the start-up case with slow transistors and fast passives, which no locked
   corner can set, met only in the Crossings table;
-- three misses at crossings of the corners, outside the locked corners:
-  flat_low at 6.15% (ff, 2.7 V, 125 C), bw_low at 4.98 kHz and the entry into
-  the high range at 0.5 uA, 3.18% off after 20 us (both ff, 3.6 V, 125 C with
-  wcs passives);
-- the parts not built yet: the power-down mode, the margins of the mismatch
-  row on 200 samples and of the sleep current at every corner, the drawing of
-  every leaf other than churm_core, and the hard macro.
+- three misses at crossings of the corners in the Crossings table, outside
+  the locked corners: flat_low at 6.15% (ff, 2.7 V, 125 C), bw_low at
+  4.98 kHz and the entry into the high range at 0.5 uA, 3.18% off after
+  20 us (both ff, 3.6 V, 125 C with wcs passives);
+- the powerdown bench's PD edges of 100 ns, where 1 ns edges stopped the
+  entry at 10 nA on a time step;
+- two of 200 mismatch samples at tt whose operating point failed in `make
+  mismatch-long`;
+- the parts not built yet: the drawing of every leaf other than churm_core,
+  and the hard macro.
+
+The Crossings table was made with the cells of commit 41ed881, before the
+power-down mode and the changed VAR gate drive, and has not been run again.
 
 ## Documents
 
