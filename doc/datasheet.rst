@@ -384,9 +384,12 @@ which CI prints, keeps these items of the project's own:
 - Slow transistors with fast passives cannot be set from the signed-off
   corners. That start-up case is met in the Crossings table but is not
   repeated in CI.
-- Not built yet: the power-down mode, the margins of the mismatch row on 200
-  samples and of the sleep current at every corner, the drawing of every
-  cell but the core, and the hard macro.
+- The low-range supply current reads 4.68 uA at fast_hot (row
+  idd_low_corners of the project's own, limit 4 uA; the specification sets
+  idd_low at tt only, where it reads 3.42 uA).
+- The powerdown bench drives PD with 100 ns edges, and two of 200 mismatch
+  samples at tt failed their operating point in ``make mismatch-long``.
+- Not built yet: the drawing of every cell but the core, and the hard macro.
 
 The supply current is specified at tt only. At crossings of the corners the
 low-range figure reads above the typical limit (Crossings). The Crossings
