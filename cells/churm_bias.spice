@@ -2,19 +2,16 @@
 .subckt churm_bias VDD VSS RANGE RANGEB IBS IBD IBV1 IBV2 IBR GO PD PDB
 
 * beta multiplier core
-* Each branch carries 50 nA at tt, one PMOS unit and half an NMOS unit, so
-* pgate and ngate sit at the same densities as with two units at 100 nA and
-* every mirror below keeps its current.
-* NMOS 5u/4u, weak inversion, about 1.4 mV sigma offset against the 59 mV across the resistor
-xmn1 ngate ngate VSS VSS sg13_hv_nmos w=5u l=4u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
-* K = 8 in fingers, common centroid with xmn1
-xmn2 pgate ngate rtop VSS sg13_hv_nmos w=40u l=4u ng=8 as=12p ad=12p ps=85u pd=85u
+* NMOS unit 10u/4u, weak inversion at 100 nA, about 1 mV sigma offset against the 59 mV across the resistor
+xmn1 ngate ngate VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+* K = 8 units in fingers, common centroid with xmn1
+xmn2 pgate ngate rtop VSS sg13_hv_nmos w=80u l=4u ng=8 as=24p ad=24p ps=165u pd=165u
 * PMOS unit 1u/10u at 50 nA, moderate inversion for matching, short enough to keep pgate fast
-xmp1 ngate pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmp2 pgate pgate VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmp1 ngate pgate VDD VDD sg13_hv_pmos w=2u l=10u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u
+xmp2 pgate pgate VDD VDD sg13_hv_pmos w=2u l=10u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u
 
 * reference resistor
-* 34 x 136 squares sets 50 nA per branch at tt
+* 17 x 136 squares sets 100 nA per branch at tt
 xr1 rtop r1 VSS rppd w=0.5u l=68u b=0
 xr2 r1 r2 VSS rppd w=0.5u l=68u b=0
 xr3 r2 r3 VSS rppd w=0.5u l=68u b=0
@@ -31,24 +28,7 @@ xr13 r12 r13 VSS rppd w=0.5u l=68u b=0
 xr14 r13 r14 VSS rppd w=0.5u l=68u b=0
 xr15 r14 r15 VSS rppd w=0.5u l=68u b=0
 xr16 r15 r16 VSS rppd w=0.5u l=68u b=0
-xr17 r16 r17 VSS rppd w=0.5u l=68u b=0
-xr18 r17 r18 VSS rppd w=0.5u l=68u b=0
-xr19 r18 r19 VSS rppd w=0.5u l=68u b=0
-xr20 r19 r20 VSS rppd w=0.5u l=68u b=0
-xr21 r20 r21 VSS rppd w=0.5u l=68u b=0
-xr22 r21 r22 VSS rppd w=0.5u l=68u b=0
-xr23 r22 r23 VSS rppd w=0.5u l=68u b=0
-xr24 r23 r24 VSS rppd w=0.5u l=68u b=0
-xr25 r24 r25 VSS rppd w=0.5u l=68u b=0
-xr26 r25 r26 VSS rppd w=0.5u l=68u b=0
-xr27 r26 r27 VSS rppd w=0.5u l=68u b=0
-xr28 r27 r28 VSS rppd w=0.5u l=68u b=0
-xr29 r28 r29 VSS rppd w=0.5u l=68u b=0
-xr30 r29 r30 VSS rppd w=0.5u l=68u b=0
-xr31 r30 r31 VSS rppd w=0.5u l=68u b=0
-xr32 r31 r32 VSS rppd w=0.5u l=68u b=0
-xr33 r32 r33 VSS rppd w=0.5u l=68u b=0
-xr34 r33 VSS VSS rppd w=0.5u l=68u b=0
+xr17 r16 VSS VSS rppd w=0.5u l=68u b=0
 
 * start-up
 * The start node is held low by xcs during the VDD ramp and pulled to VDD by
@@ -151,6 +131,6 @@ xlp lr2 lr2 VSS VSS sg13_hv_nmos w=20u l=4u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
 xlf VDD vlref slow VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xlfv VDD vlref slowv VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* SH ramp reference, 1/40 of xmn1
+* SH ramp reference, 1/80 of xmn1
 xmo_ibr IBR ngate VSS VSS sg13_hv_nmos w=1u l=32u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends churm_bias
