@@ -831,3 +831,125 @@ range with no reversal, and flat_low_codes reads 3.21%. The other corners
 were not run for this change, and flat_low at fast_hot, where node B sits
 near 0.1 V at 10 nA, must be checked again.
 
+
+Sleep current at fast_hot
+-------------------------
+
+A sleeping chip pays the low-range supply current at 10 nA, which read
+4.68 uA at fast_hot against the 4 uA of idd_low_corners (3.42 uA at tt). The
+deck ``benches/idd_split.sp`` gives every leaf instance its own 0 V source
+from VDD, takes the operating point of the idd bench at 10 nA in the low
+range and prints the current of each leaf and of each transistor. It carries
+no corner of its own, so you append it to the corner lines of an idd run:
+
+.. code-block:: sh
+
+   signoff sim signoff/churm.toml idd --corner fast_hot --out build/runs/idd
+   run=build/runs/idd/spec/idd/fast_hot
+   (sed -n "1,/^.include cells.spice/p" $run/run.sp | sed "s#cells.spice#$PWD/$run/cells.spice#"
+    cat benches/idd_split.sp) > build/split.sp
+   cp build/runs/idd/spice/.spiceinit build/ && (cd build && ngspice -b split.sp)
+
+The bias outputs are counted in ``churm_bias``, which sources them, and not
+in the cells whose diodes they feed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - leaf, fast_hot, low range, 10 nA
+     - before (nA)
+     - now (nA)
+   * - followers M4 and M5 (``churm_core``), set by the sinks of ``churm_sink``
+     - 2386
+     - 1599
+   * - both VAR drives (``churm_varctl``)
+     - 1400
+     - 1400
+   * - reference, its outputs IBS, IBD, IBV1, IBV2 and the rest gates (``churm_bias``)
+     - 693
+     - 693
+   * - plate buffers and switch drive (``churm_sink``)
+     - 143
+     - 142
+   * - duplicator, input and two copies
+     - 31
+     - 31
+   * - SH drive (``churm_out``)
+     - 23
+     - 23
+   * - level shifters, DAC
+     - 11
+     - 11
+   * - total, supply less input
+     - 4678
+     - 3890
+
+The followers carry 18 times IBS, which is PTAT, so they take half of the
+supply at fast_hot. Their sinks are now 9 and 3 units instead of 14 and 4.
+The drop in phase margin is largest in loop 2 at code 0 in the low range
+(63.5 to 58.2 degrees at fast_hot). Each VAR drive draws twice its ICTRL and
+about 5.4 times its Ib. Halving Ib would save 0.47 uA at fast_hot, but it
+would also double the error at node B from the ICTRL sink copies, which the
+mismatch row was reworked to halve, so Ib was not changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - now
+     - bench
+   * - idd_low_corners, fast_hot
+     - 4.68 uA
+     - 3.89 uA
+     - ``signoff sim signoff/churm.toml idd --corner fast_hot``
+   * - idd_low, tt
+     - 3.42 uA
+     - 2.81 uA
+     - ``signoff sim signoff/churm.toml idd --corner tt``
+   * - idd_high, tt
+     - 33.7 uA
+     - 27.6 uA
+     - ``signoff sim signoff/churm.toml idd --corner tt``
+   * - bw_low, fast_hot
+     - 5.97 kHz
+     - 6.00 kHz
+     - ``signoff sim signoff/churm.toml bw --corner fast_hot``
+   * - loop_stability, slow_cold
+     - 55.6 deg
+     - 49.8 deg
+     - ``signoff sim signoff/churm.toml loop --corner slow_cold``
+   * - flat_low_codes, fast_hot
+     - 3.66%
+     - 3.35%
+     - ``signoff sim signoff/churm.toml flat --corner fast_hot``
+   * - m3_drain, fast_hot
+     - 167 mV
+     - 151 mV
+     - ``signoff sim signoff/churm.toml flat --corner fast_hot``
+   * - range_change_peak, fast_hot
+     - not run
+     - 1.343
+     - ``signoff sim signoff/churm.toml range --corner fast_hot``
+   * - range_supply_return, fast_hot
+     - not run
+     - 60.5 us
+     - ``signoff sim signoff/churm.toml range --corner fast_hot``
+
+The range bench at fast_hot still counts the three code-15 exits of the
+pending list (4.0 to 4.4% off) and no other error. The entries at 0.5 uA
+are 1.39% (code 0) and 1.05% (code 8) off 20 us later. The lower follower
+current takes about 15 mV off D1, and with it off the drain of M3, so the
+m3_drain margin at fast_hot is now 14 mV. The other corners and benches
+were not run for this change.
+
+The reference core was first run at half its current (one PMOS unit and
+half the NMOS width per branch on twice the resistor), which kept every
+mirror at its density and saved 0.15 uA at fast_hot. The range bench then
+left the entries into the high range at 0.5 uA 2.50% (code 0) and 2.16%
+(code 8) off 20 us later at fast_hot, against 2%. Restoring the NMOS widths
+and halving the lengths of the ngate mirrors instead gave the same errors,
+so the cause is the core's lower current, which recovers more slowly from
+the adders switching in. The flat bench also lost its operating point at
+code 15 in the high range at ff and -40 C (flat_deep). The core was put
+back at 100 nA per branch.
