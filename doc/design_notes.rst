@@ -939,9 +939,9 @@ mismatch row was reworked to halve, so Ib was not changed.
 The range bench at fast_hot still counts the three code-15 exits of the
 pending list (4.0 to 4.4% off) and no other error. The entries at 0.5 uA
 are 1.39% (code 0) and 1.05% (code 8) off 20 us later. The lower follower
-current takes about 15 mV off D1, and with it off the drain of M3, so the
-m3_drain margin at fast_hot is now 14 mV. The other corners and benches
-were not run for this change.
+current lowers D1 (by 22 mV at 10 nA on fast_hot) and with it the drain of
+M3, so m3_drain at fast_hot is now 14 mV above its limit. The other corners
+and benches were not run for this change.
 
 The reference core was first run at half its current (one PMOS unit and
 half the NMOS width per branch on twice the resistor), which kept every
