@@ -888,10 +888,10 @@ The followers carry 18 times IBS, which is PTAT, so they take half of the
 supply at fast_hot. Their sinks are now 9 and 3 units instead of 14 and 4.
 The drop in phase margin is largest in loop 2 at code 0 in the low range
 (63.5 to 58.2 degrees at fast_hot as the M5 sink went to 3 units). Each VAR
-drive draws twice its ICTRL and
-about 5.4 times its Ib. Halving Ib would save 0.47 uA at fast_hot, but it
-would also double the error at node B from the ICTRL sink copies, which the
-mismatch row was reworked to halve, so Ib was not changed.
+drive draws twice its ICTRL and about 5.4 times its Ib. Halving Ib would save
+0.47 uA at fast_hot, but it would also double the error at node B from the
+ICTRL sink copies, which the mismatch row was reworked to halve, so Ib was
+not changed.
 
 .. list-table::
    :header-rows: 1
