@@ -847,7 +847,6 @@ in the pending list. The 30-sample row of CI was not affected at any corner.
 The make target first stopped at the failing corner. It now runs all three
 corners and fails at the end.
 
-
 Sleep current at fast_hot
 -------------------------
 
@@ -945,11 +944,11 @@ not changed.
      - 151 mV
      - ``signoff sim signoff/churm.toml flat --corner fast_hot``
    * - range_change_peak, fast_hot
-     - not run
+     - 1.341
      - 1.343
      - ``signoff sim signoff/churm.toml range --corner fast_hot``
    * - range_supply_return, fast_hot
-     - not run
+     - 59.6 us
      - 60.5 us
      - ``signoff sim signoff/churm.toml range --corner fast_hot``
 
