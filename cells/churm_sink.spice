@@ -2,12 +2,9 @@
 .subckt churm_sink VDD VSS IBS RANGE RANGEB G1 G2 D1 D2 GX PD PDB
 
 * follower sinks, 2-square unit in weak inversion down to 0.15 V at ff 125 C
-* The sinks were 14 and 4 units. At 9 and 3 units the low-range supply at
-* fast_hot is 0.79 uA lower, and loop 2 at code 0 keeps 49.8 degrees at
-* slow_cold, the least margin of both loops.
 xmd  IBS IBS VSS VSS sg13_hv_nmos w=8u l=4u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xms1 G1 IBS VSS VSS sg13_hv_nmos w=72u l=4u ng=4 as=10.8p ad=10.8p ps=76u pd=76u $ 9 units, M4 and the potentiometer current
-xms2 G2 IBS VSS VSS sg13_hv_nmos w=24u l=4u ng=2 as=3.6p ad=3.6p ps=26u pd=26u $ 3 units, M5
+xms1 G1 IBS VSS VSS sg13_hv_nmos w=112u l=4u ng=4 as=16.8p ad=16.8p ps=116u pd=116u
+xms2 G2 IBS VSS VSS sg13_hv_nmos w=32u l=4u ng=2 as=4.8p ad=4.8p ps=34u pd=34u
 
 * fixed compensation, 3 pF with the drain and follower gates making 4 pF
 xc1 D1 VSS cap_cmim w=45u l=45u

@@ -969,3 +969,15 @@ so the cause is the core's lower current, which recovers more slowly from
 the adders switching in. The flat bench also lost its operating point at
 code 15 in the high range at ff and -40 C (flat_deep). The core was put
 back at 100 nA per branch.
+
+The cut was then taken back. In the CI run of commit e0f58a6, which carried
+it, every row held at slow_cold and fast_hot (idd_low_corners 3.89 uA,
+loop_stability 49.8 deg, m3_drain 151 mV, pd rows met there), but the
+powerdown bench at tt stopped on "timestep too small" at node haltb of
+``churm_sink`` 250 us into the case whose RANGE falls during power-down, so
+no power-down row had a value at tt. Commit 9793096, with the sinks at 14
+and 4 units, runs that case at every corner. The follower sinks are back at
+14 and 4 units, idd_low_corners is in the pending list again at 4.68 uA
+(fast_hot), and the time-step stop is listed with the PD edges of the same
+bench. The split deck stays for the next attempt.
+

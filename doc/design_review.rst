@@ -287,10 +287,14 @@ and to the margins of mismatch and sleep current. Their results are from
      - The sleep current has little margin: idd_low 3.58 uA at tt, above
        4 uA at three crossings (up to 4.87 uA).
      - moderate
-     - The VAR gate drive's cut (R17) takes 0.21 uA off at tt. Row
+     - The VAR gate drive's cut (R17) takes 0.21 uA off at tt. A cut of the
+       follower sinks to 9 and 3 units met the row (3.89 uA at fast_hot) but
+       stopped the powerdown bench at tt on a time step, and was taken back
+       (design notes, section Sleep current at fast_hot). Row
        ``idd_low_corners`` holds 4 uA at slow_cold and fast_hot.
      - ``idd_low``: 3.42 uA (tt). ``idd_low_corners``: 2.44 uA (slow_cold),
-       4.68 uA at fast_hot, not met; in the pending list.
+       4.68 uA at fast_hot, not met after two recorded attempts; in the
+       pending list.
    * - R22
      - Power-down that holds only G1, G2 and GX leaves D1 near its running
        voltage, so the followers draw microamps to half a milliamp, and at
