@@ -847,6 +847,13 @@ in the pending list. The 30-sample row of CI was not affected at any corner.
 The make target first stopped at the failing corner. It now runs all three
 corners and fails at the end.
 
+The same run of commit 9793096 left the stretch row flat_deep unmeasured. In
+the flat bench at tt and 85 C, the operating points of the high-range sweeps
+at codes 8 and 12 failed in the same way. Both failures appeared with the
+cells that carry the PD pin and the reworked VAR gate drive; the run of
+commit 41ed881 had neither. Which of the two changes causes them was not
+traced.
+
 Sleep current at fast_hot
 -------------------------
 
