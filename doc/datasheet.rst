@@ -214,11 +214,13 @@ the span bench at the three corners.
 Supply current
 --------------
 
-The current that Churm draws from VDD beyond its input current is 3.63 uA in
-the low range at 10 nA and 35.8 uA in the high range at 1 uA (tt, rows
-idd_low and idd_high of the CI run, extracted core). The specification sets it at the typical corner.
-At the crossings of the corners (Crossings, made by ``make crossings``) the
-low-range figure rises to 4.80 uA at ff, 2.7 V, 125 C.
+The current that Churm draws from VDD beyond its input current is 3.42 uA in
+the low range at 10 nA and 33.7 uA in the high range at 1 uA (tt, rows
+idd_low and idd_high of the CI run of commit cc30501, extracted core). At
+fast_hot the low-range figure is 4.68 uA and at slow_cold 2.44 uA. The specification sets it at the typical corner.
+At the crossings of the corners (Crossings, made by ``make crossings`` with
+the cells of commit 41ed881) the low-range figure rose to 4.80 uA at ff,
+2.7 V, 125 C.
 
 Bandwidth
 ---------
@@ -226,8 +228,8 @@ Bandwidth
 The small-signal bandwidth from IIN to IOUT at code 8 is set by the diode
 loops. It is lowest at the bottom of each range, where the input current alone
 charges the drain capacitance of each loop: 10 nA in the low range and 10 uA
-in the high range are the specified points, where the CI run gives 5.96 kHz
-and 631 kHz at worst (both at fast_hot). The curves are from the bw bench
+in the high range are the specified points, where the CI run of commit
+cc30501 gives 5.97 kHz and 631 kHz at worst (both at fast_hot). The curves are from the bw bench
 of that run, extracted core.
 
 .. image:: datasheet_bandwidth.png

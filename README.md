@@ -82,8 +82,8 @@ supply current 1 ms later.
 ## Results
 
 Every figure below comes from `signoff run signoff/churm.toml`, the run that
-`make check` starts and CI repeats, with the cells and benches of commit
-41ed881. In that run churm_core is simulated from its extracted layout
+`make check` starts and CI repeats, in the CI run of commit cc30501 (the same
+cells and benches as commit 9793096, whose run gave the same figures). In that run churm_core is simulated from its extracted layout
 (capacitance only), and the other cells from their schematic with junction
 areas and estimated wire loads, so the view of each transistor figure is
 "extracted core". The worst value over the three corners is given (tt 3.3 V
@@ -93,30 +93,30 @@ model views.
 
 | row | limit | worst | corner | view |
 |---|---|---|---|---|
-| flat_low: gain deviation from its 100 nA value, 10 nA to 1 uA, code 8 | at most 6% | 5.27% | fast_hot | extracted core |
-| flat_high: gain deviation from its 10 uA value, 1 uA to 50 uA, code 8 | at most 6% | 2.88% | slow_cold | extracted core |
+| flat_low: gain deviation from its 100 nA value, 10 nA to 1 uA, code 8 | at most 6% | 3.66% | fast_hot | extracted core |
+| flat_high: gain deviation from its 10 uA value, 1 uA to 50 uA, code 8 | at most 6% | 2.91% | slow_cold | extracted core |
 | span_low_min / span_high_min: lowest gain over the codes at 1 uA | at most 1.7 | 1.020 / 1.019 | fast_hot | extracted core |
-| span_low_max / span_high_max: highest gain over the codes at 1 uA | at least 2.6 | 3.747 / 3.624 | tt / slow_cold | extracted core |
+| span_low_max / span_high_max: highest gain over the codes at 1 uA | at least 2.6 | 3.749 / 3.636 | tt / slow_cold | extracted core |
 | span_low_monotonic / span_high_monotonic: reversals in code | 0 | 0 / 0 | all | extracted core |
-| mismatch_sigma: gain sigma/mean, 100 nA, code 8, 30 samples | at most 3% | 2.72% | slow_cold | extracted core |
-| bw_low: -3 dB bandwidth at 10 nA | at least 5 kHz | 5.96 kHz | fast_hot | extracted core |
+| mismatch_sigma: gain sigma/mean, 100 nA, code 8, 30 samples | at most 3% | 2.22% | slow_cold | extracted core |
+| bw_low: -3 dB bandwidth at 10 nA | at least 5 kHz | 5.97 kHz | fast_hot | extracted core |
 | bw_high: -3 dB bandwidth at 10 uA | at least 500 kHz | 631 kHz | fast_hot | extracted core |
-| idd_low: supply less input at 10 nA, low range | at most 4 uA | 3.63 uA | tt | extracted core |
-| idd_high: supply less input at 1 uA, high range | at most 80 uA | 35.8 uA | tt | extracted core |
+| idd_low: supply less input at 10 nA, low range | at most 4 uA | 3.42 uA | tt | extracted core |
+| idd_high: supply less input at 1 uA, high range | at most 80 uA | 33.7 uA | tt | extracted core |
 | function_tt: settled gain, 100 nA, code 8, whole-circuit transient with the register | 1.9 to 2.1 | 2.009 | tt | extracted core, register in Icarus |
 | function_corners: steps outside their windows, unsettled, or range changes that dip below 0.5 or settle late | 0 | 0 | all | extracted core, register in Icarus |
-| loop_stability: phase margin of both diode loops, codes 0, 8 and 15 | at least 45 deg | 55.5 deg | slow_cold | extracted core |
-| startup_settle: settling after the last supply at 90%, nine cases | at most 200 us | 112.0 us | slow_cold | extracted core |
-| startup_state: gain at the end of each start-up case | 1.9 to 2.1 | 2.009 to 2.021 | all | extracted core |
-| startup_settle_fast_cold: startup_settle at ff, 3.6 V, -40 C, a crossing kept as a row | at most 200 us | 101.9 us | fast_hot at -40 C | extracted core |
-| startup_state_fast_cold: startup_state at ff, 3.6 V, -40 C | 1.9 to 2.1 | 2.018 | fast_hot at -40 C | extracted core |
-| model_agreement: largest gain error of the model, code 8, seven currents per range | at most 2% | 0.48% (Icarus and Verilator) | tt | model against extracted core |
+| loop_stability: phase margin of both diode loops, codes 0, 8 and 15 | at least 45 deg | 55.6 deg | slow_cold | extracted core |
+| startup_settle: settling after the last supply at 90%, nine cases | at most 200 us | 119.5 us | slow_cold | extracted core |
+| startup_state: gain at the end of each start-up case | 1.9 to 2.1 | 2.009 to 2.022 | all | extracted core |
+| startup_settle_fast_cold: startup_settle at ff, 3.6 V, -40 C, a crossing kept as a row | at most 200 us | 101.4 us | fast_hot at -40 C | extracted core |
+| startup_state_fast_cold: startup_state at ff, 3.6 V, -40 C | 1.9 to 2.1 | 2.019 | fast_hot at -40 C | extracted core |
+| model_agreement: largest gain error of the model, code 8, seven currents per range | at most 2% | 0.49% (Icarus and Verilator) | tt | model against extracted core |
 | logic_bench: failures of the register and model testbench | 0 | 0 (Icarus and Verilator) | no corner | RTL and model |
 | logic_reset: unknown output bits after reset | 0 | 0 (Icarus) | no corner | RTL |
 | flow_violations: routing DRC violations, stock OpenROAD flow | 0 | 0 | no corner | routed register |
-| flow_setup: worst setup slack at 50 MHz, 5% derate | at least 0 ns | 15.24 ns / 15.68 ns | slow / fast | routed register |
-| flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.471 ns / 0.196 ns | slow / fast | routed register |
-| flat_deep (stretch): gain deviation, 1 nA to 1 uA, up to 85 C | at most 8% | 3.71% | fast_hot, 85 C | extracted core |
+| flow_setup: worst setup slack at 50 MHz, 5% derate | at least 0 ns | 15.22 ns / 15.67 ns | slow / fast | routed register |
+| flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.468 ns / 0.195 ns | slow / fast | routed register |
+| flat_deep (stretch): gain deviation, 1 nA to 1 uA, up to 85 C | at most 8% | not measured: two operating points failed at tt, 85 C (pending) | tt, 85 C | extracted core |
 | core_gain_mid: settled gain of the drawn core, 100 nA, code 8 (`signoff run signoff/churm_core.toml`) | 1.9 to 2.1 | 2.008 to 2.021 | all | extracted core |
 
 The rows below are the project's own, in `signoff/churm.toml`, beside the
@@ -125,12 +125,12 @@ range change, from the same run.
 
 | row | limit | worst | corner | view |
 |---|---|---|---|---|
-| flat_low_codes: flat_low at codes 0, 4, 8, 12 and 15 | at most 6% | 5.27% (code 8) | fast_hot | extracted core |
-| flat_high_codes: flat_high at codes 0, 4, 8, 12 and 15 | at most 6% | 2.90% | slow_cold | extracted core |
+| flat_low_codes: flat_low at codes 0, 4, 8, 12 and 15 | at most 6% | 3.66% (code 8) | fast_hot | extracted core |
+| flat_high_codes: flat_high at codes 0, 4, 8, 12 and 15 | at most 6% | 2.92% | slow_cold | extracted core |
 | m3_drain: lowest drain voltage of M3 at those codes, both ranges | at least 137 mV (4 UT at 125 C) | 167 mV | fast_hot | extracted core |
-| range_change_peak: highest next-stage current over settled after a range change, codes 0, 8 and 15, 0.5 to 2 uA | at most 1.5 | 1.43 | fast_hot | extracted core |
+| range_change_peak: highest next-stage current over settled after a range change, codes 0, 8 and 15, 0.5 to 2 uA | at most 1.5 | 1.34 | fast_hot | extracted core |
 | range_change_errors: changes that dip below 0.5 of settled or are more than 2% off 20 us later | 0 | 3, not met: the exit from the high range at code 15, 4.6 to 6.0% off (pending) | every corner | extracted core |
-| range_supply_return: time after leaving the high range until the supply is back within 5% of its low-range value | at most 100 us | 85.7 us | slow_cold | extracted core |
+| range_supply_return: time after leaving the high range until the supply is back within 5% of its low-range value | at most 100 us | 84.0 us | slow_cold | extracted core |
 | model_codes: largest gain error of the model at codes 0, 4, 8, 12 and 15, seven currents per range | at most 2% | 0.90% (high range, code 0; Icarus and Verilator) | tt | model against extracted core |
 
 The three planted faults of this configuration were each caught by their row
@@ -147,12 +147,14 @@ also run once at the crossings of the corners (`make crossings`); the results,
 misses included, are in the Crossings table (`doc/crossings.rst`).
 
 Against the run of commit 24cb152, before the high segments were joined by
-their common source, mismatch_sigma rose from 2.32% to 2.72% (slow_cold),
-bw_low fell from 7.25 to 5.96 kHz and bw_high from 782 to 631 kHz (both now
-worst at fast_hot), and startup_settle rose from 102.6 to 112.0 us. Each row
-still holds. Between the two runs the cells gained the added output cascode,
-the common-source join and the ramped adders of churm_bias; which of them
-moved each figure was not traced.
+their common source, the run of commit 41ed881 read mismatch_sigma 2.72%
+instead of 2.32% (slow_cold), bw_low 5.96 kHz instead of 7.25 kHz and bw_high
+631 kHz instead of 782 kHz (both then worst at fast_hot), and startup_settle
+112.0 us instead of 102.6 us. Between those runs the cells gained the added
+output cascode, the common-source join and the ramped adders of churm_bias;
+which of them moved each figure was not traced. The reworked VAR gate drive
+then brought mismatch_sigma to 2.22% and flat_low at fast_hot from 5.27% to
+3.66%, and raised startup_settle to 119.5 us (table above).
 
 ## Range changes
 
