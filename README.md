@@ -117,7 +117,7 @@ model views.
 | flow_setup: worst setup slack at 50 MHz, 5% derate | at least 0 ns | 15.22 ns / 15.67 ns | slow / fast | routed register |
 | flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.468 ns / 0.195 ns | slow / fast | routed register |
 | flat_deep (stretch): gain deviation, 1 nA to 1 uA, up to 85 C | at most 8% | not measured: two operating points failed at tt, 85 C (pending) | tt, 85 C | extracted core |
-| core_gain_mid: settled gain of the drawn core, 100 nA, code 8 (`signoff run signoff/churm_core.toml`) | 1.9 to 2.1 | 2.008 to 2.021 | all | extracted core |
+| core_gain_mid: settled gain of the drawn core, 100 nA, code 8 (`signoff run signoff/churm_core.toml`) | 1.9 to 2.1 | 2.009 to 2.022 | all | extracted core |
 
 The rows below are the project's own, in `signoff/churm.toml`, beside the
 specification's. They judge the gain at every code a user may set and every
@@ -378,11 +378,13 @@ means that every failure is on the pending list.
 `.ci/run` installs what the checks use (make from Debian, pytest, klayout,
 numpy and scipy from PyPI), checks for the tools above and the PDK, prints the pending list and
 calls `make check`. On a clean clone with an empty HOME
-(`env -i PATH=$PATH HOME= CI=true PDK_ROOT=/opt/pdk bash .ci/run`) it printed
-SIGNOFF PASS for both `signoff/churm.toml` and `signoff/churm_core.toml` on
-commit 24cb152 in 11 min 55 s, and again on commit 0980977 in 11 min 41 s on
-8 cores, with the same figures (the later commits change the model scripts'
-file reader, their deck text and the documents).
+(`env -i PATH=$PATH HOME= CI=true PDK_ROOT=/opt/pdk bash .ci/run`) on commit
+cc30501 it exited 0 in 24 min 20 s on 8 cores. It printed SIGNOFF OPEN for
+`signoff/churm.toml`, whose only failures are the two rows of the project's
+own on the pending list (range_change_errors and idd_low_corners), with all
+four planted faults caught, and SIGNOFF PASS for `signoff/churm_core.toml`.
+The later commits change only the documents and add one item of the
+project's own to the pending list.
 
 ## Open items
 
