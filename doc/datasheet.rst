@@ -372,7 +372,9 @@ cells are not drawn.
 Open items
 ----------
 
-Every row of the specification is met in the CI run. ``signoff/pending``,
+Every row of the specification is met in the CI run, except the stretch row
+flat_deep, which is not measured because two operating points of the flat
+bench failed at tt and 85 C. ``signoff/pending``,
 which CI prints, keeps these items of the project's own:
 
 - The exit from the high range at code 15 is 4.6 to 6.0% off its settled

@@ -389,7 +389,9 @@ project's own to the pending list.
 ## Open items
 
 `signoff/pending` lists what is not met or not built, and CI prints it.
-Every row of the specification is met. The list holds:
+Every row of the specification is met, except the stretch row flat_deep,
+which is not measured because two operating points of the flat bench failed
+at tt and 85 C. The list holds:
 
 - two rows of the project's own that are not met: range_change_errors, the
   exit from the high range at code 15, 4.6 to 6.0% off its settled value
@@ -411,7 +413,7 @@ Every row of the specification is met. The list holds:
 - the powerdown bench's PD edges of 100 ns, where 1 ns edges stopped the
   entry at 10 nA on a time step;
 - two of 200 mismatch samples at tt whose operating point failed in `make
-  mismatch-long`;
+  mismatch-long`, and the two failed operating points of flat_deep;
 - the parts not built yet: the drawing of every leaf other than churm_core,
   and the hard macro.
 
