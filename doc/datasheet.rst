@@ -219,7 +219,7 @@ the low range at 10 nA and 33.7 uA in the high range at 1 uA (tt, rows
 idd_low and idd_high of the CI run of commit cc30501, extracted core). At
 fast_hot the low-range figure is 4.68 uA and at slow_cold 2.44 uA. The specification sets it at the typical corner.
 At the crossings of the corners (Crossings, made by ``make crossings`` with
-the cells of commit 41ed881) the low-range figure rose to 4.80 uA at ff,
+the cells of commit 9793096) the low-range figure rises to 4.49 uA at ff,
 2.7 V, 125 C.
 
 Bandwidth
@@ -397,6 +397,6 @@ which CI prints, keeps these items of the project's own:
 
 The supply current is specified at tt only. At crossings of the corners the
 low-range figure reads above the typical limit (Crossings). The Crossings
-table also shows three misses outside the locked corners: flat_low at 6.15%
-(ff, 2.7 V, 125 C), bw_low at 4.98 kHz and the entry into the high range at
-0.5 uA 3.18% off after 20 us (both ff, 3.6 V, 125 C with wcs passives).
+table also shows misses outside the locked corners, among them a power-down
+peak of 1.74 at ff, 2.7 V, 125 C and bw_low at 4.98 kHz at ff, 3.6 V, 125 C
+with wcs passives; the pending list names each.

@@ -988,3 +988,25 @@ and 4 units, runs that case at every corner. The follower sinks are back at
 (fast_hot), and the time-step stop is listed with the PD edges of the same
 bench. The split deck stays for the next attempt.
 
+Crossings with the power-down mode
+----------------------------------
+
+``make crossings`` with the cells of commit 9793096 and the powerdown bench
+among its benches gave these misses beyond the code-15 exit. Each is in the
+pending list, and none has been traced yet.
+
+- The power-down peak reads 1.74 at ff, 2.7 V, 125 C and 1.51 at ss, 2.7 V,
+  -40 C with bcs passives (limit 1.5). At ff, 3.6 V, -40 C the powerdown
+  bench stopped on "timestep too small" at node haltb of ``churm_sink``
+  50 us into its first case, as PD rose.
+- An operating point of the span bench failed at ff, 3.6 V, 125 C with wcs
+  passives, so its rows have no value there.
+- idd_low reads 4.49 uA at ff, 2.7 V, 125 C (4.80 uA with the cells of
+  commit 41ed881). The other crossings read 3.02 to 3.90 uA.
+- bw_low still reads 4.98 kHz at ff, 3.6 V, 125 C with wcs passives, and the
+  entries into the high range at 0.5 uA there are 2.19 to 3.91% off 20 us
+  later.
+
+flat_low at ff, 2.7 V, 125 C now reads 4.57% (6.15% before the VAR gate
+drive was reworked), so that miss has left the pending list.
+

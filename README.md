@@ -406,10 +406,12 @@ at tt and 85 C. The list holds:
   over 100 um, so the project's own script measures the rule;
 - the start-up case with slow transistors and fast passives, which no locked
   corner can set, met only in the Crossings table;
-- three misses at crossings of the corners in the Crossings table, outside
-  the locked corners: flat_low at 6.15% (ff, 2.7 V, 125 C), bw_low at
-  4.98 kHz and the entry into the high range at 0.5 uA, 3.18% off after
-  20 us (both ff, 3.6 V, 125 C with wcs passives);
+- misses at crossings of the corners in the Crossings table, outside the
+  locked corners: the power-down peak (1.74 at ff, 2.7 V, 125 C), a time-step
+  stop of the powerdown bench at ff, 3.6 V, -40 C, a failed operating point
+  of the span bench, bw_low at 4.98 kHz and the entry into the high range at
+  0.5 uA up to 3.91% off after 20 us (ff, 3.6 V, 125 C with wcs passives),
+  and idd_low at 4.49 uA (ff, 2.7 V, 125 C);
 - the powerdown bench's PD edges of 100 ns, where 1 ns edges stopped the
   entry at 10 nA on a time step;
 - two of 200 mismatch samples at tt whose operating point failed in `make
@@ -417,12 +419,9 @@ at tt and 85 C. The list holds:
 - the parts not built yet: the drawing of every leaf other than churm_core,
   and the hard macro.
 
-The Crossings table was made with the cells of commit 41ed881, before the
-power-down mode and the changed VAR gate drive, and has not been run again.
-
 ## Documents
 
 - `doc/datasheet.rst` is the datasheet, written as a user guide.
 - `doc/design_review.rst` holds the review of the plan and the run that covers each finding.
 - `doc/design_notes.rst` keeps each design failure met on the way, with its cause and fix.
-- `doc/crossings.rst` is the Crossings table of `make crossings`, run with the cells and benches of commit 41ed881.
+- `doc/crossings.rst` is the Crossings table of `make crossings`, run with the cells and benches of commit 9793096.
