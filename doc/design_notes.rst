@@ -1010,3 +1010,11 @@ pending list, and none has been traced yet.
 flat_low at ff, 2.7 V, 125 C now reads 4.57% (6.15% before the VAR gate
 drive was reworked), so that miss has left the pending list.
 
+Retention bench printed a figure by mistake
+-------------------------------------------
+
+The first retention run at tt reported a figure "pd" with no value, because
+the post-processing printed "PD = 0: gain ..." and signoff reads every
+"name = value" line of a bench as a figure. The line now reads "case with
+PD at 0: ...", and the deck's own progress line was changed the same way.
+

@@ -17,15 +17,12 @@ def main(argv):
         result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner],
                                 capture_output=True, text=True)
         lines = [line for line in result.stdout.splitlines() if line.startswith("row ")]
-        if not lines:
+        if result.returncode != 0 or not lines:
+            # no rows, a missed row, or a run that broke after printing rows
             failed += 1
             print(result.stdout + result.stderr, file=sys.stderr)
-            print(f"{bench}: no rows (exit {result.returncode})", file=sys.stderr)
-        elif result.returncode != 0:
-            # a missed row, or a run that broke after printing rows
-            failed += 1
-            print(result.stdout + result.stderr, file=sys.stderr)
-            print(f"{bench}: exit {result.returncode}, see the rows above", file=sys.stderr)
+            said = "no rows" if not lines else "see the rows above"
+            print(f"{bench}: exit {result.returncode}, {said}", file=sys.stderr)
         rows += lines
     print()
     for line in rows:

@@ -167,9 +167,10 @@ drive fades within about 10 us, the range switches open over a few
 microseconds, SH rises once the VAR drive has gone (GO from `churm_bias`),
 and the DAC and sink currents follow over some 40 us. The range bench
 (`benches/range.sp`) changes RANGE both ways at codes 0, 8 and 15 and at 0.5,
-1 and 2 uA, and reads the next stage's diode current. Every change stays
-between 0.5 and 1.5 times its settled value, and the low range is back at its
-own supply current within 100 us. The exit from the high range at code 15 is
+1 and 2 uA, and reads the next stage's diode current. In the CI run of
+commit cc30501 (extracted core) every change stays between 0.5 and 1.5 times
+its settled value (peak 1.34 at fast_hot), and the low range is back at its
+own supply current within 84.0 us (slow_cold). The exit from the high range at code 15 is
 still 4.6 to 6.0% off its settled value 20 us after the change; it is on the
 pending list.
 
