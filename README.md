@@ -384,8 +384,9 @@ cc30501 it exited 0 in 24 min 20 s on 8 cores. It printed SIGNOFF OPEN for
 `signoff/churm.toml`, whose only failures are the two rows of the project's
 own on the pending list (range_change_errors and idd_low_corners), with all
 four planted faults caught, and SIGNOFF PASS for `signoff/churm_core.toml`.
-The later commits change only the documents and add one item of the
-project's own to the pending list.
+The later commits change the documents, the Crossings table and items of
+the project's own on the pending list, and fold two branches of
+`scripts/sim_table.py`, which only `make sim` runs.
 
 ## Open items
 
