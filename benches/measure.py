@@ -245,11 +245,29 @@ def span(folder):
     say("range_ratio_max", range_ratio_max(table["low"], table["high"]))
 
 
+# codes of the bandwidth bench, and the code whose figures the mid-code rows read
+BW_CODES = (0, 1, 2, 4, 8, 15)
+BW_MAIN_CODE = 8
+
+# largest pin current error after the source trim, in ppm
+BW_PIN_PPM = 1000
+
+
 def bw(folder):
     check_operating_points(folder)
-    for name in ("low", "high"):
-        rows = read_table(os.path.join(folder, f"bw_{name}.dat"), 2)
-        say(f"{name}_khz", bandwidth_hz([row[0] for row in rows], [row[1] for row in rows]) / 1e3)
+    for band, name in enumerate(("low", "high")):
+        rows = read_table(os.path.join(folder, f"bw_pin_{band}.dat"), 2)
+        if len(rows) != 1:
+            raise MeasureError(f"bw_pin_{band}.dat: {len(rows)} rows, expected 1")
+        if abs(rows[0][1]) > BW_PIN_PPM:
+            raise MeasureError(f"{name} range: pin current {rows[0][1]:.4g} ppm off the set value")
+        for code in BW_CODES:
+            rows = read_table(os.path.join(folder, f"bw_{band}_{code}.dat"), 2)
+            khz = bandwidth_hz([row[0] for row in rows], [row[1] for row in rows]) / 1e3
+            print(f"{name} range, code {code}:", flush=True)
+            if code == BW_MAIN_CODE:
+                say(f"{name}_khz", khz)
+            say(f"{name}_codes_khz", khz)
 
 
 def mismatch(folder):

@@ -310,7 +310,8 @@ def plot_bandwidth(out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         for band, style in (("low", "-"), ("high", "--")):
-            rows = read_table(os.path.join(EXTRACTED, "spec", "bw", corner, f"bw_{band}.dat"), 2)
+            name = f"bw_{RANGES[band]}_{measure.BW_MAIN_CODE}.dat"
+            rows = read_table(os.path.join(EXTRACTED, "spec", "bw", corner, name), 2)
             axes.semilogx([r[0] for r in rows], [20 * math.log10(r[1] / rows[0][1]) for r in rows],
                           style, color=COLORS[corner], label=f"{corner}, {band} range")
     axes.set_xlabel("frequency (Hz)")

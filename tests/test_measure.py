@@ -253,6 +253,64 @@ def test_bandwidth_of_rising_response_fails():
         measure.bandwidth_hz(freq, [1 + f / 1e3 for f in freq])
 
 
+def write_bw(folder, poles=None, pin_ppm=(20.0, -60.0), skip=None):
+    # one pole per band and code, 2 kHz low and 600 kHz high unless given
+    write(folder / "run.log", ["Note: Dynamic gmin stepping completed"])
+    for band, ppm in enumerate(pin_ppm):
+        write(folder / f"bw_pin_{band}.dat", [f"3.3 {ppm}"])
+        for code in measure.BW_CODES:
+            if (band, code) == skip:
+                continue
+            pole = (poles or {}).get((band, code), (2e3, 600e3)[band])
+            freq = log_grid(10, 1e8)
+            write(folder / f"bw_{band}_{code}.dat", [f"{f} {m}" for f, m in zip(freq, one_pole(freq, pole))])
+
+
+def printed(text, name):
+    return [float(line.split("=")[1]) for line in text.splitlines() if line.startswith(f"{name} =")]
+
+
+def test_bw_bench_known_answer(tmp_path, capsys):
+    write_bw(tmp_path, {(0, 0): 4e3, (0, 8): 5e3, (1, 8): 700e3})
+    measure.bw(str(tmp_path))
+    out = capsys.readouterr().out
+    assert printed(out, "low_khz") == pytest.approx([5.0], rel=0.01)
+    assert printed(out, "high_khz") == pytest.approx([700.0], rel=0.01)
+    assert len(printed(out, "low_codes_khz")) == len(measure.BW_CODES)
+    assert min(printed(out, "low_codes_khz")) == pytest.approx(2.0, rel=0.01)
+    assert max(printed(out, "low_codes_khz")) == pytest.approx(5.0, rel=0.01)
+    assert min(printed(out, "high_codes_khz")) == pytest.approx(600.0, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(3e3, 4e3), (4e3, 3e3)])
+def test_bw_bench_prints_each_code_in_either_order(tmp_path, capsys, first, second):
+    write_bw(tmp_path, {(0, 0): first, (0, 15): second})
+    measure.bw(str(tmp_path))
+    codes = printed(capsys.readouterr().out, "low_codes_khz")
+    assert codes[0] == pytest.approx(first / 1e3, rel=0.01)
+    assert codes[-1] == pytest.approx(second / 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("ppm", [(1500.0, 0.0), (0.0, -1500.0)])
+def test_bw_bench_untrimmed_pin_fails(tmp_path, ppm):
+    write_bw(tmp_path, pin_ppm=ppm)
+    with pytest.raises(MeasureError, match="pin current"):
+        measure.bw(str(tmp_path))
+
+
+def test_bw_bench_missing_code_fails(tmp_path):
+    write_bw(tmp_path, skip=(0, 1))
+    with pytest.raises(MeasureError, match="missing"):
+        measure.bw(str(tmp_path))
+
+
+def test_bw_bench_garbled_pin_fails(tmp_path):
+    write_bw(tmp_path)
+    write(tmp_path / "bw_pin_1.dat", ["3.3 nan"])
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.bw(str(tmp_path))
+
+
 # phase margin
 
 def loop_response(freq, unity, pole):
