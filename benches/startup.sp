@@ -8,6 +8,10 @@
 * "timestep too small" at those pins.
 .option abstol=1e-13 chgtol=1e-16
 
+* Every case takes steps of at most 0.5 us. A single step of 0.4 us or more
+* across VDD near 0.45 V on the ramp left the next step stopping on
+* "timestep too small" at a code pin, in one case or another at each corner.
+
 * VDD ramps in {ramp}, and from {dip} falls in 1 us to {bottom}, stays there
 * for {hold} and ramps back in 10 us
 .param ramp=10u delay=0 dip=10 bottom=0 hold=10u
@@ -35,13 +39,13 @@ cload ld 0 2p
 set wr_singlescale
 
 * 10 us ramp
-tran 0.2u 400u 0 1u uic
+tran 0.2u 400u 0 0.5u uic
 wrdata startup_fast.dat i(vin) i(vout) v(vdd) v(vddd)
 
 * 1 ms ramp
 alterparam ramp=1m
 reset
-tran 1u 1400u 0 2u uic
+tran 0.5u 1400u 0 0.5u uic
 wrdata startup_slow.dat i(vin) i(vout) v(vdd) v(vddd)
 
 * VDDD 100 us after VDD
@@ -58,11 +62,11 @@ foreach level 0 1.0 1.8
   alterparam bottom=$level
   alterparam hold=10u
   reset
-  tran 0.2u 730u 0 1u uic
+  tran 0.2u 730u 0 0.5u uic
   wrdata startup_dip{$level}_10u.dat i(vin) i(vout) v(vdd) v(vddd)
   alterparam hold=1m
   reset
-  tran 0.5u 1720u 0 1u uic
+  tran 0.5u 1720u 0 0.5u uic
   wrdata startup_dip{$level}_1m.dat i(vin) i(vout) v(vdd) v(vddd)
 end
 .endc

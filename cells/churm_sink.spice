@@ -6,8 +6,12 @@ xmd  IBS IBS VSS VSS sg13_hv_nmos w=8u l=4u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xms1 G1 IBS VSS VSS sg13_hv_nmos w=112u l=4u ng=4 as=16.8p ad=16.8p ps=116u pd=116u
 xms2 G2 IBS VSS VSS sg13_hv_nmos w=32u l=4u ng=2 as=4.8p ad=4.8p ps=34u pd=34u
 
-* fixed compensation, 3 pF with the drain and follower gates making 4 pF
-xc1 D1 VSS cap_cmim w=45u l=45u
+* fixed compensation
+* D1 also carries the gates of all seven cascodes, 0.8 pF more than D2, and
+* at 10 nA on ff at 125 C the M4 follower gains 0.61 against 0.72 for M5,
+* because G1 sits within 2 UT of VSS and its sink leaves saturation. The
+* smaller plate on D1 gives both loops the same bandwidth there.
+xc1 D1 VSS cap_cmim w=32u l=32u
 xc2 D2 VSS cap_cmim w=45u l=45u
 
 * range compensation, 16 pF each through a 50-Ohm switch
@@ -60,8 +64,10 @@ xnh3 nh en VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * the buffer takes to charge the plate to D. A closed switch keeps its plate
 * at D, so power-down with RANGE high leaves the lock-out clear.
 xlk lock VDD cap_cmim w=12u l=12u $ rides up with VDD at power-up
+* xlr2 is long, so lock rises over about 100 ns. At 0.4 um it rose within
+* 10 ns, and the channel of xli1 kicked ready 0.9 V above VDD.
 xlr1 lock PDB lr VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xlr2 lr close VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xlr2 lr close VDD VDD sg13_hv_pmos w=1u l=10u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xld lock IBS VSS VSS sg13_hv_nmos w=1u l=16u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 1/32 of the sink diode, no current once lock is at VSS
 
 * lock-out gates, en = RANGE and not lock
@@ -99,7 +105,7 @@ xmo2 b2 a2 VDD VDD sg13_hv_pmos w=32u l=8u ng=4 as=4.8p ad=4.8p ps=34u pd=34u
 * power-down holds
 * Both diode loops are held at VSS, drains and gates, and GX with them. D1 is
 * every cascode's gate, so the cascodes and the output are off as well.
-xpd1 D1 PD VSS VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 1 um wide, its leakage at 125 C lands on the 10 nA copy
+xpd1 D1 PD VSS VSS sg13_hv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 2 um long, so D1 on its smaller plate falls no faster than D2, which keeps the cascode gates from kicking IOUT
 xpd2 D2 PD VSS VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpg1 G1 PD VSS VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpg2 G2 PD VSS VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
