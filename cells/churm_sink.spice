@@ -10,8 +10,9 @@ xms2 G2 IBS VSS VSS sg13_hv_nmos w=32u l=4u ng=2 as=4.8p ad=4.8p ps=34u pd=34u
 * D1 also carries the gates of all seven cascodes, 0.8 pF more than D2, and
 * at 10 nA on ff at 125 C the M4 follower gains 0.61 against 0.72 for M5,
 * because G1 sits within 2 UT of VSS and its sink leaves saturation. The
-* smaller plate on D1 gives both loops the same bandwidth there.
-xc1 D1 VSS cap_cmim w=32u l=32u
+* D1 plate is cut by 0.3 pF for loop 1 at code 0. A larger cut raises D1
+* further where a range plate far from D is switched in at 10 nA.
+xc1 D1 VSS cap_cmim w=43u l=43u
 xc2 D2 VSS cap_cmim w=45u l=45u
 
 * range compensation, 16 pF each through a 50-Ohm switch
@@ -105,7 +106,7 @@ xmo2 b2 a2 VDD VDD sg13_hv_pmos w=32u l=8u ng=4 as=4.8p ad=4.8p ps=34u pd=34u
 * power-down holds
 * Both diode loops are held at VSS, drains and gates, and GX with them. D1 is
 * every cascode's gate, so the cascodes and the output are off as well.
-xpd1 D1 PD VSS VSS sg13_hv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 2 um long, so D1 on its smaller plate falls no faster than D2, which keeps the cascode gates from kicking IOUT
+xpd1 D1 PD VSS VSS sg13_hv_nmos w=1u l=1.25u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ longer than xpd2, so D1 on its smaller plate falls no faster and the cascode gates kick IOUT no harder
 xpd2 D2 PD VSS VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpg1 G1 PD VSS VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpg2 G2 PD VSS VSS sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
