@@ -1018,3 +1018,94 @@ the post-processing printed "PD = 0: gain ..." and signoff reads every
 "name = value" line of a bench as a figure. The line now reads "case with
 PD at 0: ...", and the deck's own progress line was changed the same way.
 
+
+Bandwidth at the low codes
+--------------------------
+
+The bw bench ran code 8 alone, and its 100 V/I shunt drew 0.33 nA from the
+pin at fast_hot, where the pin sits at 3.31 V, so the pin carried 10.33 nA.
+With the source trimmed to exactly 10.00 nA at the pin and codes 0, 1, 2, 4,
+8 and 15 swept (``signoff sim signoff/churm.toml bw --corner fast_hot`` with
+the cells of commit dc7bf78), the low range read 4.83, 4.89, 4.96, 5.10, 5.72
+and 7.52 kHz against 5 kHz. The row bw_low_codes now judges every one of
+those codes, and bw_high_codes the same codes at 10 uA.
+
+The two diode loops do not have the same bandwidth. Opened at their follower
+gates at 10 nA on fast_hot (hand decks from the deck that signoff wrote),
+loop 1 crossed unity at 4.86 kHz and loop 2 at 7.70 kHz. D1 carries the gates
+of all seven cascodes, and the admittance of D1 and D2 with both loops
+opened gave 3.69 pF against 2.89 pF, 0.80 pF more on D1 at each of the three
+corners. The follower M4 also gains 0.61 against 0.72 for M5, because G1
+sits at 67 mV, within 2 UT of VSS, and its sink leaves saturation. At code 0
+GX follows G1 alone, so IOUT has the bandwidth of the slower loop.
+
+Three plates were tried on D1, each with the whole circuit at the three
+corners and the crossings (``make crossings``) or, for the last two, hand
+decks of the failing cases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - D1 plate
+     - loop 1 at 10 nA, fast_hot
+     - code 0 at 10 nA, fast_hot
+     - peak, 10 nA wake with plates at 1 V, ff, 2.7 V, 125 C
+   * - 45 x 45 um (before)
+     - 4.86 kHz
+     - 4.83 kHz
+     - 1.73
+   * - 32 x 32 um (commit fcaf965)
+     - 7.61 kHz
+     - 7.81 kHz
+     - 2.80
+   * - 38.5 x 38.5 um
+     - 6.04 kHz
+     - 6.09 kHz
+     - 2.24
+   * - 43 x 43 um
+     - 5.19 kHz
+     - 5.18 kHz
+     - 1.86
+
+The 32 um plate gave both loops the same bandwidth and a flat 7.42 to 7.81
+kHz over the codes at fast_hot, and the 38.5 um plate equal capacitances on
+D1 and D2 within 3% at every corner. Both raised pd_peak at ff, 2.7 V, 125 C,
+a listed miss of the crossings, by more than a tenth, and were left out. The
+peak comes from the powerdown case that wakes at 10 nA with both range
+plates preset to 1 V and raises RANGE 10 us later. The lock-out runs ten
+times faster once RANGE is high and releases the switches about 12 us
+later, while the buffers have brought the plates only down to 0.56 V. Charge
+sharing then leaves D1 at (C_D1 V_D1 + C_P V_P) / (C_D1 + C_P), nearer the
+plate for a smaller C_D1, 0.50 V with the 32 um plate against 0.47 V before
+(0.44 V settled), and G1 and GX follow. The 43 um plate keeps that peak
+within a tenth (1.86) and gives the smallest margin of the three at code 0.
+
+With the 32 um plate, D1 also fell faster at power-down entry, and the
+cascode gates on D1 coupled the edge into IOUT. The next stage's current at
+entry from 10 nA peaked at 1.66 times its settled value at slow_cold and
+1.53 at tt (limit 1.5). A 1u/2u D1 hold brought it to 1.47. With the 43 um
+plate the 1u/1u hold gave 1.49 at slow_cold and the 1u/1.25u hold, which
+the cell carries, 1.47 (hand decks).
+
+With the 1u/2u hold the powerdown bench at tt stopped on "timestep too
+small" at node haltb 11 ns after RANGE fell during power-down, the stop that
+the cut of the follower sinks met before (section Sleep current at fast_hot).
+The falling RANGE opens the range switches at once in power-down, which sets
+the lock-out again. Its node rose by 2.6 V within 10 ns through two 1u/0.4u
+PMOS devices, and the channel of the long inverter xli1 kicked node ready to
+4.17 V, 0.87 V above VDD. xlr2 is now 1u/10u, so lock rises over about 125
+ns and ready stays below 3.41 V, and the case ran at every corner. The same
+length on xlr1 instead made the operating point of the 1 uA case need source
+stepping and then a transient fallback at tt, and the 50 uA case failed its
+operating point. The lock-out thus takes part in the weak operating points
+of the whole circuit (section Operating point failed at two mismatch
+samples), which was not traced further.
+
+The start-up bench with the 32 um plate stopped on "timestep too small" at a
+code pin or the range pin in the cases with a 10 us ramp at slow_cold, 1.79
+us into the ramp, and in the 1 ms ramp at ff and -40 C, 116 us into it. Each
+stop came at VDD near 0.45 V, right after a step of 0.43 us or more, and no
+node was outside its supplies at the last point. Each case now takes steps
+of at most 0.5 us, which ran every case at the three corners and at ff and
+-40 C. The first case took 23 s at slow_cold, as long as with the old cells
+and 1 us steps.
