@@ -310,7 +310,8 @@ and to the margins of mismatch and sleep current. Their results are from
        (fast_hot, limit 200 nA). ``pd_iout``: 0.23 nA (tt, limit 1 nA);
        ``pd_iout_corners``: 1.71 nA (fast_hot, limit 5 nA). V(D1) and V(D2)
        read 0.03 mV or less in power-down. ``pd_entry``: 1.86 us (fast_hot).
-       The planted fault makes pd_idd fail (faults of the same run).
+       The planted fault made pd_idd fail in that run; CI now aims it at
+       ``retention_pd_idd``, a shorter bench, where it reads 48.4 uA at tt.
    * - R23
      - Waking at 10 nA is slew bound, 180 to 520 us before the loop settles.
      - serious
