@@ -167,7 +167,7 @@ both in one write.
 After a range change the output stays between 0.5 and 1.5 times its settled
 value (range bench at codes 0, 8 and 15, extracted core), and the low range
 is back at its own supply current within 100 us of leaving the high range.
-At code 15 the output is still 4.6 to 6% off 20 us after leaving
+At code 15 the output is still 4.0 to 4.7% off 20 us after leaving
 the high range (see Range change below). Change the range while the consumer
 of IOUT can tolerate that.
 
@@ -216,21 +216,27 @@ Supply current
 
 The current that Churm draws from VDD beyond its input current is 3.42 uA in
 the low range at 10 nA and 33.7 uA in the high range at 1 uA (tt, rows
-idd_low and idd_high of the CI run of commit cc30501, extracted core). At
+idd_low and idd_high of the CI run of commit f8eb4f0, extracted core). At
 fast_hot the low-range figure is 4.68 uA and at slow_cold 2.44 uA. The specification sets it at the typical corner.
 At the crossings of the corners (Crossings, made by ``make crossings`` with
-the cells of commit 9793096) the low-range figure rises to 4.49 uA at ff,
+the cells of commit 9eaa600) the low-range figure rises to 4.49 uA at ff,
 2.7 V, 125 C.
 
 Bandwidth
 ---------
 
-The small-signal bandwidth from IIN to IOUT at code 8 is set by the diode
-loops. It is lowest at the bottom of each range, where the input current alone
+The small-signal bandwidth from IIN to IOUT is set by the two diode loops.
+It is lowest at the bottom of each range, where the input current alone
 charges the drain capacitance of each loop: 10 nA in the low range and 10 uA
 in the high range are the specified points, where the CI run of commit
-cc30501 gives 5.97 kHz and 631 kHz at worst (both at fast_hot). The curves are from the bw bench
-of that run, extracted core.
+f8eb4f0 gives 5.97 kHz and 626 kHz at code 8 at worst (both at fast_hot,
+extracted core, exactly 10 nA and 10 uA at the pin). Over the codes it is
+lowest at code 0 in the low range, where the gate of M3 follows the slower
+loop 1 alone, and at codes 2 and 4 in the high range, 5.18 kHz (code 0) and
+534 kHz (code 4) at fast_hot (bw_low_codes, bw_high_codes), and at ss,
+2.7 V, 125 C the high range reads 447 kHz at those codes (Crossings,
+extracted core), below the specification's 500 kHz. The curves are from the bw bench of that run at
+code 8, extracted core.
 
 .. image:: datasheet_bandwidth.png
 
@@ -285,8 +291,8 @@ alike, the gain holds while they come in. Going from the high to the low
 range, the VAR drive currents fade within about 10 us, the range switches
 open over a few microseconds, SH rises once the VAR drive has gone, and the
 DAC and sink currents follow over some 40 us. At code 15 the tap follows the
-DAC current itself, and the output is still 4.6 to 6% off its settled value
-20 us after that change; this is listed as open.
+DAC current itself, and the output is still 4.0 to 4.7% off its settled
+value 20 us after that change; this is listed as open.
 
 Power-down
 ----------
@@ -302,8 +308,8 @@ closes only once its plate has had time to reach D (about 150 us at tt in
 the low range), so you can raise RANGE right after a wake.
 
 The figures are the worst over the three corners from the powerdown and
-retention benches of ``signoff run signoff/churm.toml`` with the cells of
-commit 9793096 (extracted core).
+retention benches of ``signoff run signoff/churm.toml`` in the CI run of
+commit f8eb4f0 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -313,28 +319,28 @@ commit 9793096 (extracted core).
      - worst
      - limit
    * - supply current in power-down, less the input
-     - 2.26 nA
-     - 52.5 nA (fast_hot)
+     - 2.27 nA
+     - 49.3 nA (fast_hot)
      - 10 nA at tt, 200 nA elsewhere
    * - next stage's current in power-down
      - 0.23 nA
-     - 1.71 nA (fast_hot)
+     - 1.70 nA (fast_hot)
      - 1 nA at tt, 5 nA elsewhere
    * - entry, IOUT below 1% of its value, 100 nA and 1 uA
      - 1.26 us
-     - 1.86 us (fast_hot)
+     - 1.89 us (fast_hot)
      - 20 us
    * - wake, gain within 2%, 100 nA and 1 uA
-     - 58.8 us
-     - 88.9 us (slow_cold)
+     - 60.7 us
+     - 90.2 us (slow_cold)
      - 200 us
    * - wake at 10 nA
-     - 379 us
-     - 507 us (slow_cold)
+     - 366 us
+     - 488 us (slow_cold)
      - 1 ms
    * - highest next-stage current over settled, entry and wake
      - 1.33
-     - 1.48 (slow_cold)
+     - 1.47 (slow_cold)
      - 1.5
 
 At 10 nA the wake is bound by slew, because only the 10 nA copy charges the
@@ -372,12 +378,11 @@ cells are not drawn.
 Open items
 ----------
 
-Every row of the specification is met in the CI run, except the stretch row
-flat_deep, which is not measured because two operating points of the flat
-bench failed at tt and 85 C. ``signoff/pending``,
+Every row of the specification is met in the CI run, the stretch row
+flat_deep included. ``signoff/pending``,
 which CI prints, keeps these items of the project's own:
 
-- The exit from the high range at code 15 is 4.6 to 6.0% off its settled
+- The exit from the high range at code 15 is 4.0 to 4.7% off its settled
   value 20 us after the change (row range_change_errors, limit 2%).
 - The kit's Magic extraction rules count poly capacitance over transistor
   gates as well (about 180 fF more on G1 and GX), so the extracted core is
@@ -391,12 +396,16 @@ which CI prints, keeps these items of the project's own:
 - The low-range supply current reads 4.68 uA at fast_hot (row
   idd_low_corners of the project's own, limit 4 uA; the specification sets
   idd_low at tt only, where it reads 3.42 uA).
-- The powerdown bench drives PD with 100 ns edges, and two of 200 mismatch
-  samples at tt failed their operating point in ``make mismatch-long``.
+- The powerdown bench drives PD with 100 ns edges.
 - Not built yet: the drawing of every cell but the core, and the hard macro.
 
 The supply current is specified at tt only. At crossings of the corners the
-low-range figure reads above the typical limit (Crossings). The Crossings
-table also shows misses outside the locked corners, among them a power-down
-peak of 1.74 at ff, 2.7 V, 125 C and bw_low at 4.98 kHz at ff, 3.6 V, 125 C
-with wcs passives; the pending list names each.
+low-range figure reads 4.49 uA at ff, 2.7 V, 125 C, above the typical limit.
+The Crossings table (``make crossings`` with the cells of commit 9eaa600,
+extracted core) also shows these misses outside the locked corners, each on
+the pending list: the power-down peak, 1.86 at ff, 2.7 V, 125 C and 1.56 at
+ff, 3.6 V, -40 C (limit 1.5); at ff, 3.6 V, 125 C with wcs passives,
+bw_low_codes at 4.31 kHz (code 0), bw_high_codes at 438 kHz (codes 2 and 4
+miss) and the entry into the high range at 0.5 uA up to 3.93% off after
+20 us; and bw_high_codes at 447 kHz at ss, 2.7 V, 125 C (codes 2 and 4
+miss).

@@ -854,6 +854,15 @@ cells that carry the PD pin and the reworked VAR gate drive; the run of
 commit 41ed881 had neither. Which of the two changes causes them was not
 traced.
 
+With the cells of commit 9eaa600 (the smaller D1 plate and hold of section
+Bandwidth at the low codes, and the longer pull-up of the lock-out) every
+one of these operating points is found: the flat bench at tt and 85 C
+measured flat_deep (2.76% at worst, CI run of commit f8eb4f0), and the
+mismatch bench with 200 samples at each of the three corners gave 2.11%
+(slow_cold), 1.66% (tt) and 1.23% (fast_hot) with no transient fallback. Which
+of those changes cured the failures was not traced, so they stay a weak spot
+to watch when the cells change.
+
 Sleep current at fast_hot
 -------------------------
 

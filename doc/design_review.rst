@@ -170,6 +170,8 @@ three corners. R17, R19, R22, R23, R25 and R26 belong to the power-down mode
 and to the margins of mismatch and sleep current. Their results are from
 ``signoff run signoff/churm.toml`` with the cells and benches of commit
 9793096, the first with the PD pin, unless the entry names another run.
+R27 and R28 were found after that review, and their results are from the CI
+run of commit f8eb4f0.
 
 .. list-table::
    :header-rows: 1
@@ -277,10 +279,9 @@ and to the margins of mismatch and sleep current. Their results are from
        longer (design notes, section VAR gate drive mismatch and current).
        ``make mismatch-long`` runs 200 samples at the three corners outside
        CI.
-     - ``make mismatch-long`` (commit 9793096): 2.11% at slow_cold (aim
-       2.4%) and 1.23% at fast_hot on 200 samples. At tt two samples failed
-       their operating point, so no 200-sample figure is given there (pending
-       list); the other 198 give 1.66%.
+     - ``make mismatch-long`` (cells of commit 9eaa600): 2.11% at slow_cold
+       (aim 2.4%), 1.66% at tt and 1.23% at fast_hot on 200 samples, every
+       operating point found.
        ``mismatch_sigma`` (30 samples): 2.22% (slow_cold). ``bw_high``:
        631 kHz (fast_hot).
    * - R19
@@ -345,6 +346,19 @@ and to the margins of mismatch and sleep current. Their results are from
      - ``retention_shift``: 0.0002% or less at every corner (limit 1%).
        ``retention_pd_idd``: 0.21 nA (tt); ``retention_pd_idd_corners``:
        48.7 nA (fast_hot).
+   * - R27
+     - The bandwidth at 10 nA is 4.83 kHz at code 0 (fast_hot); the bench ran
+       code 8 alone.
+     - moderate
+     - D1 plate cut to 43 x 43 um; the bw bench sweeps six codes at exactly
+       10 nA (design notes).
+     - ``bw_low_codes``: 5.18 kHz (fast_hot).
+   * - R28
+     - Bandwidth figures named no code, and the summaries left out bandwidth
+       misses at the crossings.
+     - minor
+     - Rows name code 8; the datasheet gives the lowest codes and the misses.
+     - ``bw_low_codes``: 5.18 kHz; ``bw_high_codes``: 534 kHz (fast_hot).
 
 Changes from the plan
 ---------------------

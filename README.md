@@ -82,8 +82,8 @@ supply current 1 ms later.
 ## Results
 
 Every figure below comes from `signoff run signoff/churm.toml`, the run that
-`make check` starts and CI repeats, in the CI run of commit cc30501 (the same
-cells and benches as commit 9793096, whose run gave the same figures). In that run churm_core is simulated from its extracted layout
+`make check` starts and CI repeats, in the clean-clone CI run of commit
+f8eb4f0. In that run churm_core is simulated from its extracted layout
 (capacitance only), and the other cells from their schematic with junction
 areas and estimated wire loads, so the view of each transistor figure is
 "extracted core". The worst value over the three corners is given (tt 3.3 V
@@ -99,16 +99,16 @@ model views.
 | span_low_max / span_high_max: highest gain over the codes at 1 uA | at least 2.6 | 3.749 / 3.636 | tt / slow_cold | extracted core |
 | span_low_monotonic / span_high_monotonic: reversals in code | 0 | 0 / 0 | all | extracted core |
 | mismatch_sigma: gain sigma/mean, 100 nA, code 8, 30 samples | at most 3% | 2.22% | slow_cold | extracted core |
-| bw_low: -3 dB bandwidth at 10 nA | at least 5 kHz | 5.97 kHz | fast_hot | extracted core |
-| bw_high: -3 dB bandwidth at 10 uA | at least 500 kHz | 631 kHz | fast_hot | extracted core |
+| bw_low: -3 dB bandwidth at 10 nA, code 8 | at least 5 kHz | 5.97 kHz | fast_hot | extracted core |
+| bw_high: -3 dB bandwidth at 10 uA, code 8 | at least 500 kHz | 626 kHz | fast_hot | extracted core |
 | idd_low: supply less input at 10 nA, low range | at most 4 uA | 3.42 uA | tt | extracted core |
 | idd_high: supply less input at 1 uA, high range | at most 80 uA | 33.7 uA | tt | extracted core |
 | function_tt: settled gain, 100 nA, code 8, whole-circuit transient with the register | 1.9 to 2.1 | 2.009 | tt | extracted core, register in Icarus |
 | function_corners: steps outside their windows, unsettled, or range changes that dip below 0.5 or settle late | 0 | 0 | all | extracted core, register in Icarus |
 | loop_stability: phase margin of both diode loops, codes 0, 8 and 15 | at least 45 deg | 55.6 deg | slow_cold | extracted core |
-| startup_settle: settling after the last supply at 90%, nine cases | at most 200 us | 119.5 us | slow_cold | extracted core |
+| startup_settle: settling after the last supply at 90%, nine cases | at most 200 us | 119.8 us | slow_cold | extracted core |
 | startup_state: gain at the end of each start-up case | 1.9 to 2.1 | 2.009 to 2.022 | all | extracted core |
-| startup_settle_fast_cold: startup_settle at ff, 3.6 V, -40 C, a crossing kept as a row | at most 200 us | 101.4 us | fast_hot at -40 C | extracted core |
+| startup_settle_fast_cold: startup_settle at ff, 3.6 V, -40 C, a crossing kept as a row | at most 200 us | 101.8 us | fast_hot at -40 C | extracted core |
 | startup_state_fast_cold: startup_state at ff, 3.6 V, -40 C | 1.9 to 2.1 | 2.019 | fast_hot at -40 C | extracted core |
 | model_agreement: largest gain error of the model, code 8, seven currents per range | at most 2% | 0.49% (Icarus and Verilator) | tt | model against extracted core |
 | logic_bench: failures of the register and model testbench | 0 | 0 (Icarus and Verilator) | no corner | RTL and model |
@@ -116,12 +116,12 @@ model views.
 | flow_violations: routing DRC violations, stock OpenROAD flow | 0 | 0 | no corner | routed register |
 | flow_setup: worst setup slack at 50 MHz, 5% derate | at least 0 ns | 15.22 ns / 15.67 ns | slow / fast | routed register |
 | flow_hold: worst hold slack, 5% derate | at least 0 ns | 0.468 ns / 0.195 ns | slow / fast | routed register |
-| flat_deep (stretch): gain deviation, 1 nA to 1 uA, up to 85 C | at most 8% | not measured: two operating points failed at tt, 85 C (pending) | tt, 85 C | extracted core |
+| flat_deep (stretch): gain deviation, 1 nA to 1 uA, -40 C and 85 C | at most 8% | 2.76% | slow_cold at -40 C | extracted core |
 | core_gain_mid: settled gain of the drawn core, 100 nA, code 8 (`signoff run signoff/churm_core.toml`) | 1.9 to 2.1 | 2.009 to 2.022 | all | extracted core |
 
 The rows below are the project's own, in `signoff/churm.toml`, beside the
-specification's. They judge the gain at every code a user may set and every
-range change, from the same run.
+specification's. They judge the gain and the bandwidth at every code a user
+may set and every range change, from the same run.
 
 | row | limit | worst | corner | view |
 |---|---|---|---|---|
@@ -129,11 +129,13 @@ range change, from the same run.
 | flat_high_codes: flat_high at codes 0, 4, 8, 12 and 15 | at most 6% | 2.92% | slow_cold | extracted core |
 | m3_drain: lowest drain voltage of M3 at those codes, both ranges | at least 137 mV (4 UT at 125 C) | 167 mV | fast_hot | extracted core |
 | range_change_peak: highest next-stage current over settled after a range change, codes 0, 8 and 15, 0.5 to 2 uA | at most 1.5 | 1.34 | fast_hot | extracted core |
-| range_change_errors: changes that dip below 0.5 of settled or are more than 2% off 20 us later | 0 | 3, not met: the exit from the high range at code 15, 4.6 to 6.0% off (pending) | every corner | extracted core |
+| range_change_errors: changes that dip below 0.5 of settled or are more than 2% off 20 us later | 0 | 3, not met: the exit from the high range at code 15, 4.0 to 4.7% off (pending) | every corner | extracted core |
 | range_supply_return: time after leaving the high range until the supply is back within 5% of its low-range value | at most 100 us | 84.0 us | slow_cold | extracted core |
 | model_codes: largest gain error of the model at codes 0, 4, 8, 12 and 15, seven currents per range | at most 2% | 0.90% (high range, code 0; Icarus and Verilator) | tt | model against extracted core |
+| bw_low_codes: bw_low at codes 0, 1, 2, 4, 8 and 15, exactly 10 nA at the pin | at least 5 kHz | 5.18 kHz (code 0) | fast_hot | extracted core |
+| bw_high_codes: bw_high at the same codes, exactly 10 uA at the pin | at least 500 kHz | 534 kHz (code 4) | fast_hot | extracted core |
 
-The three planted faults of this configuration were each caught by their row
+The four planted faults of this configuration were each caught by their row
 in the same run (below), and the layout fault by LVS in
 `signoff/churm_core.toml`. The slow flow corner is 1.08 V and 125 C, the fast
 one 1.32 V and -40 C.
@@ -154,7 +156,7 @@ instead of 2.32% (slow_cold), bw_low 5.96 kHz instead of 7.25 kHz and bw_high
 output cascode, the common-source join and the ramped adders of churm_bias;
 which of them moved each figure was not traced. The reworked VAR gate drive
 then brought mismatch_sigma to 2.22% and flat_low at fast_hot from 5.27% to
-3.66%, and raised startup_settle to 119.5 us (table above).
+3.66%, and raised startup_settle to 119.5 us (CI run of commit cc30501).
 
 ## Range changes
 
@@ -168,11 +170,11 @@ microseconds, SH rises once the VAR drive has gone (GO from `churm_bias`),
 and the DAC and sink currents follow over some 40 us. The range bench
 (`benches/range.sp`) changes RANGE both ways at codes 0, 8 and 15 and at 0.5,
 1 and 2 uA, and reads the next stage's diode current. In the CI run of
-commit cc30501 (extracted core) every change stays between 0.5 and 1.5 times
+commit f8eb4f0 (extracted core) every change stays between 0.5 and 1.5 times
 its settled value (peak 1.34 at fast_hot), and the low range is back at its
-own supply current within 84.0 us (slow_cold). The exit from the high range at code 15 is
-still 4.6 to 6.0% off its settled value 20 us after the change; it is on the
-pending list.
+own supply current within 84.0 us (slow_cold). The exit from the high range
+at code 15 is still 4.0 to 4.7% off its settled value 20 us after the
+change; it is on the pending list.
 
 ## Power-down
 
@@ -186,26 +188,25 @@ the range during power-down both ways, and raises RANGE 10, 20 and 50 us
 after a wake with empty plates. It drives PD with 100 ns edges, because with
 1 ns and 10 ns edges the entry at 10 nA stopped on "timestep too small"
 (design notes, section Power-down). The figures below are the worst over the
-three corners of `signoff run signoff/churm.toml` with the cells of commit
-9793096, extracted core.
+three corners of the CI run of commit f8eb4f0, extracted core.
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| pd_idd / pd_idd_corners: VDD current in power-down less the input | 10 nA at tt / 200 nA at slow_cold and fast_hot | 2.26 nA / 52.5 nA | tt / fast_hot |
-| pd_iout / pd_iout_corners: next stage's current in power-down | 1 nA at tt / 5 nA elsewhere | 0.23 nA / 1.71 nA | tt / fast_hot |
-| pd_entry: PD rising until IOUT is below 1% of its value, 100 nA and 1 uA | at most 20 us | 1.86 us | fast_hot |
-| pd_wake: PD falling until the gain stays within 2%, 100 nA and 1 uA | at most 200 us | 88.9 us | slow_cold |
-| pd_wake_10n: the same at 10 nA | at most 1 ms | 507 us | slow_cold |
-| pd_peak: highest next-stage current over settled, after entry and wake | at most 1.5 | 1.48 | slow_cold |
+| pd_idd / pd_idd_corners: VDD current in power-down less the input | 10 nA at tt / 200 nA at slow_cold and fast_hot | 2.27 nA / 49.3 nA | tt / fast_hot |
+| pd_iout / pd_iout_corners: next stage's current in power-down | 1 nA at tt / 5 nA elsewhere | 0.23 nA / 1.70 nA | tt / fast_hot |
+| pd_entry: PD rising until IOUT is below 1% of its value, 100 nA and 1 uA | at most 20 us | 1.89 us | fast_hot |
+| pd_wake: PD falling until the gain stays within 2%, 100 nA and 1 uA | at most 200 us | 90.2 us | slow_cold |
+| pd_wake_10n: the same at 10 nA | at most 1 ms | 488 us | slow_cold |
+| pd_peak: highest next-stage current over settled, after entry and wake | at most 1.5 | 1.47 | slow_cold |
 | retention_shift: gain and supply change 1 ms after VDDD fell, running | at most 1% | 0.0002% | fast_hot |
 | retention_pd_idd / retention_pd_idd_corners: supply 1 ms after VDDD fell, written to power-down | 10 nA at tt / 200 nA elsewhere | 0.21 nA / 48.7 nA | tt / fast_hot |
 | idd_low_corners: idd_low at slow_cold and fast_hot | at most 4 uA | 4.68 uA, not met (pending) | fast_hot |
 
-`make mismatch-long` gave a gain sigma of 2.11% at slow_cold and 1.23% at
-fast_hot on 200 fixed-seed samples with the cells of commit 9793096
-(extracted core), against the aim of 2.4% at slow_cold. At tt two of the 200
-samples failed their operating point, so signoff gives no figure there; the
-other 198 give 1.66%. CI keeps the 30-sample row mismatch_sigma.
+The mismatch bench with 200 fixed-seed samples at each corner (the command
+of `make mismatch-long`) gives a gain sigma of 2.11% at slow_cold, 1.66% at
+tt and 1.23% at fast_hot with the cells of commit 9eaa600 (extracted core),
+against the aim of 2.4% at slow_cold, and every sample found its operating
+point. CI keeps the 30-sample row mismatch_sigma.
 
 ## Control register and the function bench
 
@@ -391,12 +392,11 @@ the project's own on the pending list, and fold two branches of
 ## Open items
 
 `signoff/pending` lists what is not met or not built, and CI prints it.
-Every row of the specification is met, except the stretch row flat_deep,
-which is not measured because two operating points of the flat bench failed
-at tt and 85 C. The list holds:
+Every row of the specification is met, the stretch row flat_deep included.
+The list holds:
 
 - two rows of the project's own that are not met: range_change_errors, the
-  exit from the high range at code 15, 4.6 to 6.0% off its settled value
+  exit from the high range at code 15, 4.0 to 4.7% off its settled value
   20 us later against 2%, after three recorded attempts (design notes,
   section Range changes at every code), and idd_low_corners, 4.68 uA at
   fast_hot against 4 uA;
@@ -409,15 +409,14 @@ at tt and 85 C. The list holds:
 - the start-up case with slow transistors and fast passives, which no locked
   corner can set, met only in the Crossings table;
 - misses at crossings of the corners in the Crossings table, outside the
-  locked corners: the power-down peak (1.74 at ff, 2.7 V, 125 C), a time-step
-  stop of the powerdown bench at ff, 3.6 V, -40 C, a failed operating point
-  of the span bench, bw_low at 4.98 kHz and the entry into the high range at
-  0.5 uA up to 3.91% off after 20 us (ff, 3.6 V, 125 C with wcs passives),
-  and idd_low at 4.49 uA (ff, 2.7 V, 125 C);
+  locked corners: the power-down peak (1.86 at ff, 2.7 V, 125 C and 1.56 at
+  ff, 3.6 V, -40 C, limit 1.5), bw_low_codes at 4.31 kHz (code 0),
+  bw_high_codes at 438 kHz (codes 2 and 4 miss) and the entry into the high
+  range at 0.5 uA up to 3.93% off after 20 us (ff, 3.6 V, 125 C with wcs
+  passives), bw_high_codes at 447 kHz (ss, 2.7 V, 125 C, codes 2 and 4
+  miss), and idd_low at 4.49 uA (ff, 2.7 V, 125 C);
 - the powerdown bench's PD edges of 100 ns, where 1 ns edges stopped the
   entry at 10 nA on a time step;
-- two of 200 mismatch samples at tt whose operating point failed in `make
-  mismatch-long`, and the two failed operating points of flat_deep;
 - the parts not built yet: the drawing of every leaf other than churm_core,
   and the hard macro.
 
@@ -426,4 +425,4 @@ at tt and 85 C. The list holds:
 - `doc/datasheet.rst` is the datasheet, written as a user guide.
 - `doc/design_review.rst` holds the review of the plan and the run that covers each finding.
 - `doc/design_notes.rst` keeps each design failure met on the way, with its cause and fix.
-- `doc/crossings.rst` is the Crossings table of `make crossings`, run with the cells and benches of commit 9793096.
+- `doc/crossings.rst` is the Crossings table of `make crossings`, run with the cells and benches of commit 9eaa600.
