@@ -330,11 +330,12 @@ commit f8eb4f0 (extracted core).
      - 1.26 us
      - 1.89 us (fast_hot)
      - 20 us
-   * - wake, gain within 2%, 100 nA and 1 uA
+   * - wake, gain within 2%, 100 nA at code 8 (low range) and 1 uA at code
+       15 (high range)
      - 60.7 us
      - 90.2 us (slow_cold)
      - 200 us
-   * - wake at 10 nA
+   * - wake at 10 nA, code 8
      - 366 us
      - 488 us (slow_cold)
      - 1 ms
@@ -342,6 +343,9 @@ commit f8eb4f0 (extracted core).
      - 1.33
      - 1.47 (slow_cold)
      - 1.5
+
+In the low range at codes 1 and 15, where one VAR drive has a single DAC
+unit, the wake at 100 nA takes longer than 200 us.
 
 At 10 nA the wake is bound by slew, because only the 10 nA copy charges the
 drain capacitance of each loop. If VDDD drops while Churm runs or sleeps, the

@@ -170,7 +170,7 @@ three corners. R17, R19, R22, R23, R25 and R26 belong to the power-down mode
 and to the margins of mismatch and sleep current. Their results are from
 ``signoff run signoff/churm.toml`` with the cells and benches of commit
 9793096, the first with the PD pin, unless the entry names another run.
-R27 and R28 were found after that review, and their results are from the CI
+R27 to R29 were found after that review, and their results are from the CI
 run of commit f8eb4f0.
 
 .. list-table::
@@ -359,6 +359,12 @@ run of commit f8eb4f0.
      - minor
      - Rows name code 8; the datasheet gives the lowest codes and the misses.
      - ``bw_low_codes``: 5.18 kHz; ``bw_high_codes``: 534 kHz (fast_hot).
+   * - R29
+     - Wake times named no code; codes 1 and 15 wake at 100 nA, low range,
+       in over 200 us.
+     - minor
+     - Rows name codes 8 and 15; a sentence names the slow codes.
+     - ``pd_wake``: 90.2 us (slow_cold).
 
 Changes from the plan
 ---------------------

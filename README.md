@@ -183,7 +183,7 @@ VSS and cuts the duplicator's copies, so Churm draws only leakage and IOUT is
 off, while the input device stays a diode for the user's source. PD = 0
 restarts the reference as a VDD ramp does. The powerdown bench
 (`benches/powerdown.sp`) enters power-down from 10 nA and 100 nA in the low
-range and from 1 uA and 50 uA at code 15 in the high range, wakes, changes
+range at code 8 and from 1 uA and 50 uA at code 15 in the high range, wakes, changes
 the range during power-down both ways, and raises RANGE 10, 20 and 50 us
 after a wake with empty plates. It drives PD with 100 ns edges, because with
 1 ns and 10 ns edges the entry at 10 nA stopped on "timestep too small"
@@ -195,12 +195,15 @@ three corners of the CI run of commit f8eb4f0, extracted core.
 | pd_idd / pd_idd_corners: VDD current in power-down less the input | 10 nA at tt / 200 nA at slow_cold and fast_hot | 2.27 nA / 49.3 nA | tt / fast_hot |
 | pd_iout / pd_iout_corners: next stage's current in power-down | 1 nA at tt / 5 nA elsewhere | 0.23 nA / 1.70 nA | tt / fast_hot |
 | pd_entry: PD rising until IOUT is below 1% of its value, 100 nA and 1 uA | at most 20 us | 1.89 us | fast_hot |
-| pd_wake: PD falling until the gain stays within 2%, 100 nA and 1 uA | at most 200 us | 90.2 us | slow_cold |
-| pd_wake_10n: the same at 10 nA | at most 1 ms | 488 us | slow_cold |
+| pd_wake: PD falling until the gain stays within 2%, 100 nA at code 8 and 1 uA at code 15 | at most 200 us | 90.2 us | slow_cold |
+| pd_wake_10n: the same at 10 nA, code 8 | at most 1 ms | 488 us | slow_cold |
 | pd_peak: highest next-stage current over settled, after entry and wake | at most 1.5 | 1.47 | slow_cold |
 | retention_shift: gain and supply change 1 ms after VDDD fell, running | at most 1% | 0.0002% | fast_hot |
 | retention_pd_idd / retention_pd_idd_corners: supply 1 ms after VDDD fell, written to power-down | 10 nA at tt / 200 nA elsewhere | 0.21 nA / 48.7 nA | tt / fast_hot |
 | idd_low_corners: idd_low at slow_cold and fast_hot | at most 4 uA | 4.68 uA, not met (pending) | fast_hot |
+
+In the low range at codes 1 and 15, where one VAR drive has a single DAC
+unit, the wake at 100 nA takes longer than 200 us.
 
 The mismatch bench with 200 fixed-seed samples at each corner (the command
 of `make mismatch-long`) gives a gain sigma of 2.11% at slow_cold, 1.66% at
