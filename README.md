@@ -335,7 +335,7 @@ Each is a patch in `tests/faults/` that signoff applies to a copy, with a
 |---|---|---|
 | `dac_bits_swapped.patch` | code bits 2 and 1 wired to the DAC in swapped order | model_codes (the whole circuit at codes 4 and 12 gives the gain of codes 2 and 10; 20% off the model) |
 | `dup_copy_width.patch` | the I2 copy of the duplicator drawn 20 um wide instead of 25 um, which moves the model's fitted copy ratio to 0.8 | logic_bench (the model's gain at code 8 leaves 1.9 to 2.1) |
-| `ctrl_reset_code.patch` | the register resets to code 7 | logic_bench |
+| `ctrl_reset_code.patch` | the register resets to code 7 | function_tt (the gain after reset is the code-7 gain) |
 | `pd_d1_hold_missing.patch` | the power-down hold of D1 left out, so the follower M4 conducts in power-down | retention_pd_idd |
 | `core_centroid_order.patch` | the common-centroid order of the drawn core with an M1 unit where an M3 unit belongs (`signoff/churm_core.toml`) | lvs |
 
