@@ -136,7 +136,8 @@ may set and every range change, from the same run.
 | bw_high_codes: bw_high at the same codes, exactly 10 uA at the pin | at least 500 kHz | 534 kHz (code 4) | fast_hot | extracted core |
 
 The four planted faults of this configuration were each caught by their row
-in the same run (below), and the layout fault by LVS in
+in the CI run of commit 1a43841 (below), which gave the same figures as that
+of commit f8eb4f0, and the layout fault by LVS in
 `signoff/churm_core.toml`. The slow flow corner is 1.08 V and 125 C, the fast
 one 1.32 V and -40 C.
 
@@ -384,13 +385,22 @@ means that every failure is on the pending list.
 numpy and scipy from PyPI), checks for the tools above and the PDK, prints the pending list and
 calls `make check`. On a clean clone with an empty HOME
 (`env -i PATH=$PATH HOME= CI=true PDK_ROOT=/opt/pdk bash .ci/run`) on commit
-cc30501 it exited 0 in 24 min 20 s on 8 cores. It printed SIGNOFF OPEN for
-`signoff/churm.toml`, whose only failures are the two rows of the project's
-own on the pending list (range_change_errors and idd_low_corners), with all
-four planted faults caught, and SIGNOFF PASS for `signoff/churm_core.toml`.
-The later commits change the documents, the Crossings table and items of
-the project's own on the pending list, and fold two branches of
-`scripts/sim_table.py`, which only `make sim` runs.
+1a43841 it exited 0 in 33 min 18 s on 8 cores, over the 30 minutes that CI
+is given: 1612 s for the spec phase of `signoff/churm.toml` and 341 s for
+its planted faults. It printed SIGNOFF OPEN for `signoff/churm.toml`, whose
+only failures are the two rows of the project's own on the pending list
+(range_change_errors and idd_low_corners), with all four planted faults
+caught, and SIGNOFF PASS for `signoff/churm_core.toml`. The machine was
+slower in that run than in the earlier runs of the same day: seven benches
+at tt (flat, span, bw, startup, powerdown, range, loop) took 2412 s in all
+against 1786 s in the run of commit 944d5ec, whose spec phase took 1251 s
+and whose fault phase 601 s (31 min 37 s in all; the fault phase was then
+bound by the span bench of the DAC fault). Why the machine slowed was not
+found. The commits since 944d5ec aim two faults at shorter benches and start
+the longest benches of the project's own rows first; scaled to the bench
+times of the run of 944d5ec that run would take about 26 minutes, an
+estimate that was not measured. The later commits change the documents
+alone.
 
 ## Open items
 
