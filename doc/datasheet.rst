@@ -235,8 +235,8 @@ lowest at code 0 in the low range, where the gate of M3 follows the slower
 loop 1 alone, and at codes 2 and 4 in the high range, 5.18 kHz (code 0) and
 534 kHz (code 4) at fast_hot (bw_low_codes, bw_high_codes), and at ss,
 2.7 V, 125 C the high range reads 447 kHz at those codes (Crossings,
-extracted core), below the specification's 500 kHz. The curves are from the bw bench of that run at
-code 8, extracted core.
+extracted core), below the specification's 500 kHz. The curves are from the
+bw bench of that run at code 8, extracted core.
 
 .. image:: datasheet_bandwidth.png
 
